@@ -1,0 +1,6 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require nisku
+
+set directory $::env(SIGNOFF_DIR)
+set figures [nisku::chain::summary [nisku::chain::read_states $directory state]]
+nisku::chain::print_figures $figures

@@ -1,0 +1,9 @@
+package ifneeded nisku 1.0 [list apply {{dir} {
+    source [file join $dir figures.tcl]
+    source [file join $dir sparams.tcl]
+    source [file join $dir trim.tcl]
+    source [file join $dir chain.tcl]
+    source [file join $dir band.tcl]
+    source [file join $dir compression.tcl]
+    package provide nisku 1.0
+}} $dir]

@@ -1,0 +1,151 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require nisku
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+}
+set directory $::env(SIGNOFF_DIR)
+set bits [nisku::trim::bits]
+set weights {180 16 90 8 45 4 22 2 11 1}
+
+proc default_codes {root} {
+    set handle [open [file join $root spice default_codes.spice] r]
+    set text [read $handle]
+    close $handle
+    set codes {}
+    foreach bit [nisku::trim::bits] {
+        if {![regexp "code${bit}=(\[0-3\])\\M" $text -> code]} {
+            error "no default code for bit $bit"
+        }
+        dict set codes $bit $code
+    }
+    return $codes
+}
+
+proc state_commands {state prefix} {
+    set commands {}
+    set name ""
+    foreach {bit weight} {180 16 90 8 45 4 22 2 11 1} {
+        set level [expr {($state & $weight) ? 1 : 0}]
+        lappend commands "alterparam b$bit=$level"
+        append name $level
+    }
+    lappend commands reset run "wrdata ${prefix}_$name.txt s_1_1 s_2_1 s_1_2 s_2_2" destroy
+    return $commands
+}
+
+proc code_commands {codes} {
+    set commands {}
+    dict for {bit code} $codes {
+        lappend commands "alterparam t$bit=$code"
+    }
+    return $commands
+}
+
+# both decks share this netlist word for word, so one seed gives one die
+proc netlist {root} {
+    return [join [list \
+        "nisku trim search" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root benches chain_pins.spice]" \
+        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
+        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".sp lin 1 12e9 12e9"] "\n"]
+}
+
+proc run_deck {directory name root commands} {
+    set path [file join $directory $name.sp]
+    set handle [open $path w]
+    puts $handle [netlist $root]
+    puts $handle ".control\nset wr_singlescale\nset wr_vecnames"
+    puts $handle [join $commands "\n"]
+    puts $handle ".endc\n.end"
+    close $handle
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp, see $name.log: $message"
+    }
+}
+
+proc write_spiceinit {directory root} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set handle [open [file join $directory .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi [file join $osdi $model.osdi]"
+    }
+    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $handle
+}
+
+write_spiceinit $directory $root
+set defaults [default_codes $root]
+
+# search run
+set commands {}
+for {set state 0} {$state < 32} {incr state} {
+    lappend commands {*}[state_commands $state state]
+}
+foreach bit $bits {
+    for {set code 0} {$code < 4} {incr code} {
+        lappend commands "alterparam t$bit=$code"
+        lappend commands {*}[state_commands 0 code${bit}_${code}_reference]
+        lappend commands {*}[state_commands [dict get $weights $bit] code${bit}_${code}_delayed]
+    }
+    lappend commands "alterparam t$bit=[dict get $defaults $bit]"
+}
+run_deck $directory search $root $commands
+
+set default_figures [nisku::chain::summary [nisku::chain::read_states $directory state]]
+set steps {}
+foreach bit $bits {
+    set pairs {}
+    for {set code 0} {$code < 4} {incr code} {
+        set pair {}
+        foreach side {reference delayed} state [list 0 [dict get $weights $bit]] {
+            set rows [nisku::chain::read_states_one $directory code${bit}_${code}_$side $state]
+            lappend pair [nisku::figures::phase_deg [dict get $rows s21]]
+        }
+        lappend pairs $pair
+    }
+    dict set steps $bit [nisku::trim::code_errors $bit $pairs]
+}
+set pick [nisku::trim::pick_codes [dict get $default_figures errors] $steps $defaults]
+set chosen [dict get $pick codes]
+
+# final run: state 0 at the default codes again proves the same die, then the chosen codes
+set commands [state_commands 0 repeat]
+lappend commands {*}[code_commands $chosen]
+for {set state 0} {$state < 32} {incr state} {
+    lappend commands {*}[state_commands $state final]
+}
+run_deck $directory final $root $commands
+
+set first [dict get [nisku::chain::read_states_one $directory state 0] s21]
+set again [dict get [nisku::chain::read_states_one $directory repeat 0] s21]
+foreach a $first b $again {
+    if {abs($a - $b) > 1e-9} {
+        error "the final run saw another die: state 0 gave $first, then $again"
+    }
+}
+
+set figures [nisku::chain::summary [nisku::chain::read_states $directory final]]
+puts [format "bit90_step_deg = %.4f" [expr {90.0 + [dict get $figures step90_err_deg]}]]
+nisku::chain::print_figures $figures {worst_state_err_deg rms_phase_deg il_max_db rms_amp_db rl_in_min_db rl_out_min_db}
+foreach bit $bits {
+    puts "code$bit = [dict get $chosen $bit]"
+    puts [format "step${bit}_err_deg = %.4f" [dict get $figures step${bit}_err_deg]]
+    for {set code 0} {$code < 4} {incr code} {
+        puts [format "step${bit}_code${code}_deg = %.4f" [expr {[nisku::trim::nominal $bit] + [lindex [dict get $steps $bit] $code]}]]
+    }
+}
+puts [format "predicted_worst_deg = %.4f" [dict get $pick worst]]
+puts [format "default_worst_state_err_deg = %.4f" [dict get $default_figures worst_state_err_deg]]
+puts [format "default_rms_phase_deg = %.4f" [dict get $default_figures rms_phase_deg]]
