@@ -1,0 +1,17 @@
+.subckt bit11 in out phase trim_1 trim_0 vdd vss wire=1
+xcore in out t m c cb trim_1 trim_0 vss bit11_core
+xdriver phase c cb vdd vss driver
+
+* t section and shunt arm
+xl1in in t inductor l=87.4p
+xl1out t out inductor l=87.4p
+* l2 is set so that the arm resonates above 12 GHz. The arm is then slightly inductive in the reference
+* state and cancels the junction capacitance of q1 at the ports.
+xl2 m vss inductor l=3.598n
+
+* estimated wire loads
+cwin in vss {wire*3f}
+cwout out vss {wire*3f}
+cwt t vss {wire*3f}
+cwm m vss {wire*3.57f}  ; with 2 % of the cmim bottom plates on m
+.ends
