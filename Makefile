@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 
-.PHONY: all sim unit test bits bit90-corners bridge clean
+.PHONY: all sim unit netlist test bits bit90-corners bridge clean
 
 all: unit
 
@@ -24,11 +24,16 @@ bit90-corners:
 	    $(SIGNOFF) sim signoff/nisku.toml bit90 --corner $$corner || exit 1; \
 	done
 
-test: unit
+netlist:
+	$(TCLSH) tcl/check_netlist.tcl
+
+# kind models does not check that every corner ran, so the values are counted here
+test: unit netlist
 	status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
+	$(TCLSH) tcl/check_corners.tcl signoff/nisku.limits.toml $(RUNS)/nisku/spec/values.csv signoff/pending || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -5,5 +5,7 @@ package ifneeded nisku 1.0 [list apply {{dir} {
     source [file join $dir chain.tcl]
     source [file join $dir band.tcl]
     source [file join $dir compression.tcl]
+    source [file join $dir coverage.tcl]
+    source [file join $dir netlist.tcl]
     package provide nisku 1.0
 }} $dir]

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from ngspice runs of the schematic at the corner named.
+
+90 degree bit
+-------------
+
+Port match without port sections
+   The first cut returned 10 dB in the reference state and 15 dB in the delayed state at tt, and the step ran from 101 to 117 degrees over 9 to 15 GHz. About 110 fF of switch capacitance sits at each SPDT common node. A 310 pH series inductor at each port now forms a low-pass section with that capacitance.
+
+Delay line lengthened by the switch junctions
+   Six 15 degree, 50 ohm sections returned 16 to 19 dB and gave a step near 102 degrees. The junctions of the line switches (about 43 fF with wire) load and lengthen the line ends. The line is now six 12.5 degree sections of 62 ohm, which act as a 50 ohm quarter wave together with those junctions.
+
+Step falling across the band with the ideal stub
+   The 36.62 degree stub of the broadband condition gave 93.9, 91.0 and 89.5 degrees at 9, 12 and 15 GHz at tt, and 85.8 to 96.4 degrees over the corners. The port sections and switch loading steepen the phase of the reference path beyond that of the line. The stub is now 42 degrees with C = Yp cot(theta)/w0 = 295 fF, which holds the tt step within 89.6 to 90.9 degrees and shrinks the 12 GHz corner spread from 6.1 to 4.8 degrees.
+
+Trim unit over 2 degrees a code
+   A 3.5 um cmim unit (18.4 fF) moved the step by 2.05 to 2.15 degrees a code at ss_hot, where both the cmim and the junctions sit at their high corner. The unit is now 3.3 um, at most 1.97 degrees a code at every corner.
+
+Wider series switches
+   200 um series switches, tried for the ss_hot return loss, needed 380 to 420 pH port inductors, raised the 15 GHz step 3 to 6 degrees above the 12 GHz step and matched no better. The extra port capacitance costs more than the on-resistance saves, so the switches stay at 150 um.
+
+Port inductor against corners
+   300 pH left ss_hot at 23.9 dB after trim, while 330 and 340 pH left ff_cold at 24.8 and 23.6 dB at code 3. The inductor offsets the on-resistance, which differs between the corners, so 310 pH balances the two (24.8 and 24.1 dB after trim).
+
+180 degree bit
+--------------
+
+Switch pins out of order
+   The first netlist gave S21 near -55 dB and S11 near 0 dB in both states. The switches were written with their pins as d s g b, while sg13_lv_nmos takes d g s b. The pin order was corrected.
+
+Loss of 60 um switches
+   With 60 um switches the bit lost 2.59 and 2.76 dB at tt, over the 2.6 dB budget, because two series on-resistances of about 11 ohm cost 1.9 dB. The low-pass switches are now 80 um and the high-pass switches 65 um.
+
+Match tuned at tt alone
+   A first 80 um cut reached 25.6 dB at tt but only 18.1 dB in the delayed state at ff_cold, and S11 differed from S22. The values were tuned at tt alone, and both series switches had their drain on the same side. The output switches are now mirrored and the passives are tuned to the worst corner at its nearest code.
+
+Bridged-T bits
+--------------
+
+45 degree bit at the starting values
+   With Q1 at 80 um, C3 near 220 fF and L2 at 0.76 nH, the reference state returned 21.4 dB and the two states differed by 0.45 dB. Q1's series resistance and port junctions caused both. L2 is now set below resonance so that the arm cancels the junctions, with a wider Q1 and a smaller C3, and the bit returns better than 28 dB at tt.
+
+Arm switch of the 22.5 degree bit
+   A 20 um Q2 lost 0.88 dB in the reference state, because the arm current that cancels Q1's junctions flows through it. Q2 is now 50 um (0.77 dB).
+
+Trim range of the 11.25 degree bit
+   A 3 fF unit moved the step by only 0.38 degree a code and spanned 1.1 degrees, against a corner spread of 2.2 degrees. The unit is now 7 fF.
+
+Match tuned at the default code only
+   At ss_hot with code 3 the delayed state returned 21.8 dB (45 degree bit) and 22.9 dB (11.25 degree bit). L1, the main cmim and L2 were tuned again for the worst return loss over all four codes, which gives 22.8 and 25.0 dB.
+
+Finger width
+   Rounding the finger count to the nearest integer gave the 12 um Q3 of the 22.5 degree bit two 6 um fingers, wider than the 5 um used everywhere else. The count now rounds up (three 4 um fingers).
+
+Open budgets
+------------
+
+These per-bit budgets of the plan are missed in the first cut. The specification's rows for the chain are met, as the README shows.
+
+* The states of the 22.5 and 11.25 degree bits differ in loss by 0.54 and 0.48 dB at tt, against 0.3 and 0.2 dB. The reference state loses 0.6 to 0.8 dB through Q1 shunted by only 13 to 23 ohm, and the delayed state about 0.2 dB. The chain's rms amplitude error is 0.39 dB against 1.5 dB.
+* The per-bit return loss of 23 dB is missed at some corners and codes (R4 in the design review).

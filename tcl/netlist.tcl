@@ -1,0 +1,75 @@
+namespace eval nisku::netlist {
+    namespace export *
+    variable kit_devices {sg13_lv_nmos sg13_lv_pmos cap_cmim rhigh}
+}
+
+# element lines of a spice file with continuations joined, comments and dot lines left out
+proc nisku::netlist::elements {path} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set joined {}
+    foreach line $lines {
+        set line [string trim [regsub {;.*$} $line ""]]
+        if {[string match "+*" $line]} {
+            if {[llength $joined] == 0} {
+                error "$path: continuation with nothing before it"
+            }
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set elements {}
+    foreach line $joined {
+        if {$line eq "" || [string match {[*.]*} $line]} {
+            continue
+        }
+        lappend elements $line
+    }
+    return $elements
+}
+
+# an x line's subcircuit is its last word that is not a parameter
+proc nisku::netlist::subcircuit {line} {
+    set words [regexp -all -inline {\S+} $line]
+    foreach word [lreverse $words] {
+        if {![string match "*=*" $word]} {
+            return [string tolower $word]
+        }
+    }
+    error "no subcircuit in '$line'"
+}
+
+proc nisku::netlist::leaf_faults {path} {
+    variable kit_devices
+    set faults {}
+    foreach line [elements $path] {
+        if {![string match -nocase "x*" $line]} {
+            lappend faults "[file tail $path]: not a kit device: $line"
+        } elseif {[subcircuit $line] ni $kit_devices} {
+            lappend faults "[file tail $path]: not a kit device: $line"
+        } elseif {[regexp -nocase {\sm\s*=} $line]} {
+            lappend faults "[file tail $path]: copies share one mismatch draw: $line"
+        }
+    }
+    return $faults
+}
+
+# a level holds subcircuits and estimated wire loads, never a source, switch or plain element
+proc nisku::netlist::level_faults {path allowed} {
+    set faults {}
+    foreach line [elements $path] {
+        if {[string match -nocase "x*" $line]} {
+            if {[subcircuit $line] ni $allowed} {
+                lappend faults "[file tail $path]: unknown subcircuit: $line"
+            }
+        } elseif {![regexp -nocase {^c\S*\s+\S+\s+\S+\s+\{wire\*[0-9.]+f\}$} $line]} {
+            lappend faults "[file tail $path]: not a subcircuit or wire load: $line"
+        }
+    }
+    return $faults
+}

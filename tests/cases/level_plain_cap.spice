@@ -1,0 +1,6 @@
+.subckt level_good in out phase trim vdd vss wire=1
+xcore in mid c trim vss leaf_good
+xdriver phase c cb vdd vss driver
+xl1 mid out inductor l=250p
+cmatch mid vss 40f
+.ends

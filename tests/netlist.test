@@ -1,0 +1,40 @@
+source [file join [file dirname [info script]] common.tcl]
+
+test elements-1 "continuations joined, comments dropped" -body {
+    set elements [nisku::netlist::elements [file join $::cases leaf_good.spice]]
+    list [llength $elements] [lindex $elements 2]
+} -result {5 {xc1 out t  cap_cmim w=5u l=5u}}
+
+test leaf-1 "kit devices only" -body {
+    nisku::netlist::leaf_faults [file join $::cases leaf_good.spice]
+} -result {}
+
+test leaf-2 "an ideal capacitor in a leaf is a fault" -body {
+    nisku::netlist::leaf_faults [file join $::cases leaf_ideal_cap.spice]
+} -match glob -result {{leaf_ideal_cap.spice: not a kit device: c1 out t 40f}}
+
+test leaf-3 "m= copies are a fault" -body {
+    nisku::netlist::leaf_faults [file join $::cases leaf_multiplied.spice]
+} -match glob -result {{*mismatch draw*}}
+
+test level-1 "subcircuits and wire loads" -body {
+    nisku::netlist::level_faults [file join $::cases level_good.spice] {leaf_good driver inductor}
+} -result {}
+
+test level-2 "an ideal source in a level is a fault" -body {
+    nisku::netlist::level_faults [file join $::cases level_ideal_source.spice] {leaf_good driver inductor}
+} -match glob -result {{*not a subcircuit or wire load: vcontrol c 0 1.2}}
+
+test level-3 "a plain capacitor in a level is a fault" -body {
+    nisku::netlist::level_faults [file join $::cases level_plain_cap.spice] {leaf_good driver inductor}
+} -match glob -result {{*cmatch mid vss 40f}}
+
+test level-4 "an unknown subcircuit is a fault" -body {
+    nisku::netlist::level_faults [file join $::cases level_good.spice] {leaf_good inductor}
+} -match glob -result {{*unknown subcircuit: xdriver*}}
+
+test missing-1 "a missing netlist fails" -body {
+    nisku::netlist::elements [file join $::cases no_netlist.spice]
+} -returnCodes error -match glob -result "no netlist*"
+
+cleanupTests
