@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 
-.PHONY: all sim unit netlist test bits bit90-corners bridge clean
+.PHONY: all sim unit netlist test bits bit90-corners bridge crossings clean
 
 all: unit
 
@@ -45,3 +45,7 @@ bridge:
 	for corner in tt ff_cold; do \
 	    $(SIGNOFF) sim signoff/nisku.toml bridge --corner $$corner || exit 1; \
 	done
+
+# once before the corners are closed, outside CI
+crossings:
+	$(TCLSH) tcl/crossings.tcl

@@ -104,7 +104,7 @@ Second reading of the plan
 Changes in the build
 --------------------
 
-The first transistor cut changed element values and added port sections to the 90 degree bit. These changes were reviewed by a reviewer who got only the specification, the plan and a description of the changes.
+The first transistor cut changed element values and added port sections to the 90 degree bit. A reviewer who got only the specification, the plan and a description of these changes worked cases against them in ngspice with switch models scaled from the kit.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +115,93 @@ The first transistor cut changed element values and added port sections to the 9
    * - 90 degree bit: a 310 pH series inductor at each port
      - About 110 fF of switch capacitance at each SPDT common node returned only 10 to 15 dB. With the inductor it forms a low-pass section.
    * - 90 degree bit: a 42 degree stub with C = Yp cot(theta)/w0 = 295 fF, against 36.62 degrees and 357 fF from the broadband condition
-     - The port sections and switch junctions steepen the reference phase. The longer stub lowers the resonator's slope so that the step stays within 89.6 to 90.9 degrees over the band at tt, and it shrinks the corner spread at 12 GHz from 6.1 to 4.8 degrees.
+     - The port sections and switch junctions steepen the reference phase. The longer stub lowers the resonator's slope so that the step stays within 89.6 to 90.9 degrees over the band at tt (bit alone), and it shrinks the corner spread at 12 GHz from 6.1 to 4.8 degrees.
    * - 90 degree bit: delay line of six 12.5 degree sections at 62 ohm
-     - The junctions of the line switches complete a 50 ohm quarter wave.
+     - The junctions of the line switches and the port sections make up the rest of the delayed path.
    * - Bridged-T bits: Q1 of 140, 100 and 80 um, L2 below resonance with C3
      - See R5.
    * - 180 degree bit: C-L-C-L-C low-pass T (0.775 nH, 282 fF) and a high-pass T of 425 fF and 0.56 nH
      - The switch capacitance at each port becomes the end capacitor of the low-pass ladder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 28 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Run or test, and result
+   * - F1
+     - With a 42 degree stub the left side of the broadband condition is 2.75, not pi, so the 90 degree bit is no longer sized from the condition alone. No choice of Zp keeps the condition and flattens the slope that the port sections add: with those sections, 36.62 degrees and 357 fF give 94.2, 90.0 and 89.2 degrees at 9, 12 and 15 GHz, 3.8 degrees off the ideal curve. No bench measured how closely the bit reproduces the ideal curve.
+     - B
+     - The condition sets the starting point (36.62 degrees, 357 fF), and the stub is then refitted to cancel the slope that the port sections add. This departure is kept and written down here. The bit90 bench now prints ideal_dev_max_deg, the largest distance of the step from the ideal curve of the line equations (92.1, 90.0 and 93.0 degrees at 9, 12 and 15 GHz) over 9 to 15 GHz and all four neighbour states.
+     - tests/band.test ideal-1 to ideal-deviation-empty. ``signoff sim signoff/nisku.toml bit90 --corner tt``: ideal_dev_max_deg = 3.28 degrees. No limit is set on it. The model is to plot the curve beside the lumped ladders and the transistor bit.
+   * - F2
+     - The delay line was described as a 50 ohm quarter wave once the switch junctions load it. At 62 ohm and 75 degrees it needs about 57 fF at each end, while the junctions give about 40 fF, so the match of the delayed state also depends on the port sections.
+     - C
+     - The comment in spice/bit90.spice now says so. When the core is drawn, the capacitance at the line ends comes from extraction and is checked by the bit90 rows.
+     - ``make bits``: delayed state of the 90 degree bit returns 34.6 and 31.9 dB at tt.
+   * - F3
+     - The per-bit budget table of the plan no longer holds: the states of the 22.5 and 11.25 degree bits differ by 0.53 and 0.48 dB, and some bits return less than 23 dB at some corners and codes.
+     - C
+     - None in the circuit. The chain meets its rows (rms amplitude error 0.39 dB at worst, return loss 18.3 dB at worst). The missed budgets are listed in doc/failures.rst.
+     - ``signoff run``.
+   * - F4
+     - The stretch row for the rms phase error from 9 to 15 GHz after trim is likely missed. By the reviewer's estimate the chain errs 19.7 degrees rms at 15 GHz and 9.0 degrees at 9 GHz at tt with default codes, mostly from the 180 and 45 degree bits (196.9 and 51.2 degrees at 15 GHz).
+     - C
+     - None needed for sign-off. The row is a stretch goal of the model and will be printed as measured.
+     - Not run yet (pending: model).
+
+Crossings
+---------
+
+``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings that the specification's ranges allow. Every row holds at each of them. The smallest margin is the 90 degree band at ss with bcs passives, 1.6 degrees below 100.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 90 degree step after trim
+     - Band, least to greatest
+     - Worst state after trim
+     - rms phase
+     - Insertion loss
+     - Return loss in, out
+   * - ff, bcs, 1.08 V, 85 C
+     - 89.32
+     - 91.22 to 96.48
+     - 0.95
+     - 0.48
+     - 7.33
+     - 19.8, 22.9
+   * - ss, bcs, 1.08 V, 85 C
+     - 90.32
+     - 91.29 to 98.43
+     - 0.97
+     - 0.45
+     - 7.76
+     - 17.3, 20.6
+   * - ss, bcs, 1.08 V, -40 C
+     - 90.60
+     - 91.45 to 97.50
+     - 0.71
+     - 0.41
+     - 6.79
+     - 18.8, 23.9
+   * - ff, wcs, 1.32 V, -40 C
+     - 90.32
+     - 86.96 to 92.24
+     - 0.91
+     - 0.39
+     - 5.36
+     - 19.5, 17.7
+   * - ff, wcs, 1.08 V, 85 C
+     - 90.07
+     - 86.50 to 92.64
+     - 0.92
+     - 0.48
+     - 7.00
+     - 22.2, 20.1
+
+Angles are in degrees and losses in dB.

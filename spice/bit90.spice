@@ -16,8 +16,8 @@ xstub2 stub_1 stub_2 vss line z0=50 deg=14
 xstub3 stub_2 vss vss line z0=50 deg=14
 
 * delay line
-* 62 ohm and 75 degrees in all, so that with the junctions of q3 and q4 at its
-* ends the line acts as a 50 ohm quarter wave
+* 62 ohm and 75 degrees in all, because the junctions of q3 and q4 at its ends and the
+* port sections make up the rest of the 90 degree, 50 ohm delayed path
 xline1 line_in line_1 vss line z0=62 deg=12.5
 xline2 line_1 line_2 vss line z0=62 deg=12.5
 xline3 line_2 line_3 vss line z0=62 deg=12.5

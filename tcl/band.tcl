@@ -45,3 +45,50 @@ proc nisku::band::step_at {sweep frequency} {
     }
     error "no step at $frequency Hz"
 }
+
+# stub length that meets theta (1 + cot^2 theta) + cot theta = pi Zp/Z0, by bisection
+proc nisku::band::broadband_theta {ratio} {
+    set pi [expr {acos(-1)}]
+    set low 0.1
+    set high [expr {$pi / 2.0}]
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set theta [expr {0.5 * ($low + $high)}]
+        set cot [expr {1.0 / tan($theta)}]
+        if {$theta * (1.0 + $cot * $cot) + $cot > $pi * $ratio} {
+            set low $theta
+        } else {
+            set high $theta
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# ideal step of the parallel resonator against a quarter-wave line, from the line equations
+proc nisku::band::ideal_step {frequency {center 12e9} {z0 50.0}} {
+    set pi [expr {acos(-1)}]
+    set theta [broadband_theta 1.0]
+    set omega [expr {2.0 * $pi * $frequency}]
+    set omega0 [expr {2.0 * $pi * $center}]
+    set capacitance [expr {(1.0 / $z0) / tan($theta) / $omega0}]
+    set susceptance [expr {$omega * $capacitance - (1.0 / $z0) / tan($theta * $frequency / $center)}]
+    set reference [expr {-atan($susceptance * $z0 / 2.0) * 180.0 / $pi}]
+    set line [expr {-90.0 * $frequency / $center}]
+    return [expr {$reference - $line}]
+}
+
+# largest distance of a step sweep from the ideal curve within the band
+proc nisku::band::ideal_deviation {sweep low high} {
+    set worst ""
+    foreach {frequency step} $sweep {
+        if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+            set deviation [expr {abs($step - [ideal_step $frequency])}]
+            if {$worst eq "" || $deviation > $worst} {
+                set worst $deviation
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "no step between $low and $high Hz"
+    }
+    return $worst
+}

@@ -38,4 +38,26 @@ test extremes-2 "no point in the band fails" -body {
     nisku::band::extremes [list {6e9 40.0}] 9e9 15e9
 } -returnCodes error -match glob -result "no step*"
 
+test ideal-1 "broadband condition with Zp = Z0" -body {
+    format %.2f [expr {[nisku::band::broadband_theta 1.0] * 180.0 / acos(-1)}]
+} -result 36.62
+
+test ideal-2 "ideal curve from the line equations" -body {
+    lmap frequency {9e9 12e9 15e9} {format %.1f [nisku::band::ideal_step $frequency]}
+} -result {92.1 90.0 93.0}
+
+foreach {order low high} {first -3.0 2.0 second 2.0 -3.0} {
+    test ideal-deviation-$order "largest distance from the ideal curve, $order order" -body {
+        set sweep {}
+        foreach frequency {9e9 12e9 15e9 18e9} offset [list $low 0.0 $high 7.0] {
+            lappend sweep $frequency [expr {[nisku::band::ideal_step $frequency] + $offset}]
+        }
+        format %.3f [nisku::band::ideal_deviation $sweep 9e9 15e9]
+    } -result 3.000
+}
+
+test ideal-deviation-empty "no point in the band fails" -body {
+    nisku::band::ideal_deviation {18e9 90.0} 9e9 15e9
+} -returnCodes error -match glob -result "no step*"
+
 cleanupTests

@@ -1,0 +1,68 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require nisku
+
+# corners that the specification's ranges allow beyond the four of the limits
+set crossings {
+    ff_hot_lowv ff bcs 1.08 85
+    ss_hot_bcs ss bcs 1.08 85
+    ss_cold_bcs ss bcs 1.08 -40
+    ff_cold_wcs ff wcs 1.32 -40
+    ff_hot_wcs ff wcs 1.08 85
+}
+set root [pwd]
+set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set top [file join $root build crossings]
+file delete -force $top
+file mkdir $top
+
+set cells [file join $top cells.spice]
+set handle [open $cells w]
+foreach block {driver bit180_core bit90_core bit45_core bit22_core bit11_core} {
+    set source [open [file join $root spice $block.spice] r]
+    puts $handle [read $source]
+    close $source
+}
+close $handle
+
+proc deck_body {path} {
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    return [join [lrange $lines 1 end] "\n"]
+}
+
+foreach {name process passives vdd temp} $crossings {
+    set directory [file join $top $name]
+    file mkdir [file join $directory bit90]
+    set header [file join $directory header.spice]
+    set handle [open $header w]
+    puts $handle "* $name"
+    puts $handle ".lib [file join $models cornerMOSlv.lib] mos_$process"
+    puts $handle ".lib [file join $models cornerRES.lib] res_$passives"
+    puts $handle ".lib [file join $models cornerCAP.lib] cap_$passives"
+    puts $handle ".option seed=1\n.temp $temp\n.param vdd=$vdd"
+    close $handle
+
+    set ::env(SIGNOFF_DIR) $directory
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $cells
+    set trim [exec tclsh [file join $root tcl trim_bench.tcl]]
+
+    set band [file join $directory bit90]
+    file copy -force [file join $directory .spiceinit] $band
+    set handle [open [file join $band run.sp] w]
+    puts $handle "* bit90 at $name\n.include $header\n.include $cells"
+    puts $handle [deck_body [file join $root benches bit90.sp]]
+    close $handle
+    cd $band
+    exec ngspice -b run.sp >& run.log
+    cd $root
+    set ::env(SIGNOFF_DIR) $band
+    set steps [exec tclsh [file join $root tcl bit90_post.tcl]]
+
+    foreach line [split "$trim\n$steps" "\n"] {
+        if {[regexp {^(bit90_step_deg|worst_state_err_deg|rms_phase_deg|il_max_db|rms_amp_db|rl_in_min_db|rl_out_min_db|step_min_deg|step_max_deg|step_f0_deg) = (\S+)$} $line -> figure value]} {
+            puts "$name $figure = $value"
+        }
+    }
+}

@@ -31,7 +31,7 @@ All figures come from `signoff run signoff/nisku.toml` on the schematic (transis
 | static supply current (uA) | at most 10 | 0.031 | | | |
 | input P1dB, reference state (dBm, stretch) | at least 0 | 10.8 | | | |
 
-Under mismatch at tt, the rms phase error after trim stays between 0.09 and 0.22 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.081 degree over 30 samples. The model rows (agreement with the transistors, rms phase error over the band) are not measured yet. signoff/pending lists them with every other part not built.
+The crossings of process, passives, supply and temperature were run once outside CI (`make crossings`), and every row holds at each of them (doc/design_review.rst). Under mismatch at tt, the rms phase error after trim stays between 0.09 and 0.22 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.081 degree over 30 samples. The model rows (agreement with the transistors, rms phase error over the band) are not measured yet. signoff/pending lists them with every other part not built.
 
 ## Default trim codes
 
@@ -68,5 +68,6 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make bits` | each bit alone at 12 GHz at tt and ss_hot, both states |
 | `make bit90-corners` | the 90 degree band bench at the four corners |
 | `make bridge` | the 90 degree bit's delayed state from 9 to 18 GHz against its off resonator path, at tt and ff_cold |
+| `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
 
 Kind models in signoff checks neither that every corner ran nor that a block is transistors. `make test` therefore counts the values of every binding row at every corner (tcl/check_corners.tcl) and reads every leaf block for kit devices only and every level for subcircuits and wire loads only (tcl/check_netlist.tcl).
