@@ -5,12 +5,7 @@ namespace eval nisku::compression {
 
 # time and value columns of a wrdata file of one real vector
 proc nisku::compression::read_wave {path} {
-    if {![file exists $path]} {
-        error "no waveform file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [split [string trim [nisku::files::read_text $path "waveform file"]] "\n"]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $header] != 2 || [lindex $header 0] ne "time"} {
         error "$path: unexpected header '[lindex $lines 0]'"

@@ -6,12 +6,7 @@ namespace eval nisku::coverage {
 
 # corners and rows of a limits file, read line by line; tables other than corner and spec are skipped
 proc nisku::coverage::read_limits {path} {
-    if {![file exists $path]} {
-        error "no limits file $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [split [nisku::files::read_text $path "limits file"] "\n"]
 
     set corners {}
     set rows {}
@@ -63,12 +58,7 @@ proc nisku::coverage::read_limits {path} {
 
 # row and place of each value in signoff's values.csv
 proc nisku::coverage::read_values {path} {
-    if {![file exists $path]} {
-        error "no values file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [split [string trim [nisku::files::read_text $path "values file"]] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }

@@ -5,12 +5,7 @@ namespace eval nisku::netlist {
 
 # element lines of a spice file with continuations joined, comments and dot lines left out
 proc nisku::netlist::elements {path} {
-    if {![file exists $path]} {
-        error "no netlist $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [split [nisku::files::read_text $path netlist] "\n"]
     set joined {}
     foreach line $lines {
         set line [string trim [regsub {;.*$} $line ""]]

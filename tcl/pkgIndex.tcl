@@ -1,4 +1,5 @@
 package ifneeded nisku 1.0 [list apply {{dir} {
+    source [file join $dir files.tcl]
     source [file join $dir figures.tcl]
     source [file join $dir sparams.tcl]
     source [file join $dir trim.tcl]

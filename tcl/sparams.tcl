@@ -4,12 +4,7 @@ namespace eval nisku::sparams {
 
 # read a file from ngspice's wrdata of s_p_p s_q_p s_p_q s_q_q with wr_singlescale and wr_vecnames
 proc nisku::sparams::read_file {path} {
-    if {![file exists $path]} {
-        error "no S-parameter file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [split [string trim [nisku::files::read_text $path "S-parameter file"]] "\n"]
 
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {![regexp {^s_(\d+)_\1$} [lindex $header 1] -> input]
