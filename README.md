@@ -45,6 +45,8 @@ Each bit's default code is fixed by the design in spice/default_codes.spice. The
 | 22.5 | 1 | 0.75 | 1, 2, 1, 1 |
 | 11.25 | 1 | 0.7 | 1, 3, 2, 0 |
 
+Under mismatch, the search run and the final run of the trim bench must see one die. Both runs simulate the same netlist under the same seed, and the final run repeats state 0 at the default codes. The bench fails unless that S21 equals the search run's to 1e-9.
+
 ## Layout of the repository
 
 | Folder | Contents |
