@@ -11,7 +11,7 @@ xrg3 gate3 c vss rhigh w=0.5u l=5u
 xc2 t m cap_cmim w=2.2u l=2.2u  ; most of c2 comes from switch junctions
 
 * trim units
-* The units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
+* the units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
 * moves only the delayed state.
 xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrgt0 gate_trim0 trim_0 vss rhigh w=0.5u l=5u

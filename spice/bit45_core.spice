@@ -12,7 +12,7 @@ xc2 t m cap_cmim w=7.63u l=7.63u
 xc3 m vss cap_cmim w=4u l=4u  ; part of c3, keeps the step flatter over the band
 
 * trim units
-* The units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
+* the units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
 * moves only the delayed state.
 xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrgt0 gate_trim0 trim_0 vss rhigh w=0.5u l=5u
