@@ -21,12 +21,16 @@ proc nisku::band::steps {reference_rows delayed_rows nominal} {
     return $steps
 }
 
+proc nisku::band::in_band {frequency low high} {
+    expr {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)}
+}
+
 # least and greatest step over every neighbour combination and frequency from low to high
 proc nisku::band::extremes {step_sweeps low high} {
     set values {}
     foreach sweep $step_sweeps {
         foreach {frequency step} $sweep {
-            if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+            if {[in_band $frequency $low $high]} {
                 lappend values $step
             }
         }
@@ -80,7 +84,7 @@ proc nisku::band::ideal_step {frequency {center 12e9} {z0 50.0}} {
 proc nisku::band::ideal_deviation {sweep low high} {
     set worst ""
     foreach {frequency step} $sweep {
-        if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+        if {[in_band $frequency $low $high]} {
             set deviation [expr {abs($step - [ideal_step $frequency])}]
             if {$worst eq "" || $deviation > $worst} {
                 set worst $deviation

@@ -18,18 +18,9 @@ file mkdir $top
 set cells [file join $top cells.spice]
 set handle [open $cells w]
 foreach block {driver bit180_core bit90_core bit45_core bit22_core bit11_core} {
-    set source [open [file join $root spice $block.spice] r]
-    puts $handle [read $source]
-    close $source
+    puts $handle [nisku::files::read_text [file join $root spice $block.spice] netlist]
 }
 close $handle
-
-proc deck_body {path} {
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    return [join [lrange $lines 1 end] "\n"]
-}
 
 foreach {name process passives vdd temp} $crossings {
     set directory [file join $top $name]
@@ -52,7 +43,8 @@ foreach {name process passives vdd temp} $crossings {
     file copy -force [file join $directory .spiceinit] $band
     set handle [open [file join $band run.sp] w]
     puts $handle "* bit90 at $name\n.include $header\n.include $cells"
-    puts $handle [deck_body [file join $root benches bit90.sp]]
+    set deck [split [nisku::files::read_text [file join $root benches bit90.sp] deck] "\n"]
+    puts $handle [join [lrange $deck 1 end] "\n"]
     close $handle
     cd $band
     exec ngspice -b run.sp >& run.log

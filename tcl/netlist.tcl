@@ -43,9 +43,7 @@ proc nisku::netlist::leaf_faults {path} {
     variable kit_devices
     set faults {}
     foreach line [elements $path] {
-        if {![string match -nocase "x*" $line]} {
-            lappend faults "[file tail $path]: not a kit device: $line"
-        } elseif {[subcircuit $line] ni $kit_devices} {
+        if {![string match -nocase "x*" $line] || [subcircuit $line] ni $kit_devices} {
             lappend faults "[file tail $path]: not a kit device: $line"
         } elseif {[regexp -nocase {\sm\s*=} $line]} {
             lappend faults "[file tail $path]: copies share one mismatch draw: $line"

@@ -12,9 +12,7 @@ set bits [nisku::trim::bits]
 set weights {180 16 90 8 45 4 22 2 11 1}
 
 proc default_codes {root} {
-    set handle [open [file join $root spice default_codes.spice] r]
-    set text [read $handle]
-    close $handle
+    set text [nisku::files::read_text [file join $root spice default_codes.spice] "default code file"]
     set codes {}
     foreach bit [nisku::trim::bits] {
         if {![regexp "code${bit}=(\[0-3\])\\M" $text -> code]} {
