@@ -15,6 +15,9 @@ set faults {}
 foreach path $leaves {
     lappend faults {*}[nisku::netlist::leaf_faults $path]
 }
+foreach path [lrange $leaves 1 end] {
+    lappend faults {*}[nisku::netlist::rf_faults $path]
+}
 foreach path $levels {
     lappend faults {*}[nisku::netlist::level_faults $path $allowed]
 }

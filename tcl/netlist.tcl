@@ -52,6 +52,18 @@ proc nisku::netlist::leaf_faults {path} {
     return $faults
 }
 
+# every nMOS of a core carries rf, so it needs the kit's rf model
+proc nisku::netlist::rf_faults {path} {
+    set faults {}
+    foreach line [elements $path] {
+        if {[string match -nocase "x*" $line] && [subcircuit $line] eq "sg13_lv_nmos"
+                && ![regexp -nocase {\srfmode\s*=\s*1(\s|$)} $line]} {
+            lappend faults "[file tail $path]: switch without rfmode=1: $line"
+        }
+    }
+    return $faults
+}
+
 # a level holds subcircuits and estimated wire loads, never a source, switch or plain element
 proc nisku::netlist::level_faults {path allowed} {
     set faults {}

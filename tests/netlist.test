@@ -33,6 +33,22 @@ test level-4 "an unknown subcircuit is a fault" -body {
     nisku::netlist::level_faults [file join $::cases level_good.spice] {leaf_good inductor}
 } -match glob -result {{*unknown subcircuit: xdriver*}}
 
+test rf-1 "every core switch in the rf model" -body {
+    nisku::netlist::rf_faults [file join $::cases core_good.spice]
+} -result {}
+
+test rf-2 "a core switch with rfmode=0 is a fault" -body {
+    nisku::netlist::rf_faults [file join $::cases core_plain_switch.spice]
+} -match glob -result {{core_plain_switch.spice: switch without rfmode=1: xq2 t g2 vss vss sg13_lv_nmos*}}
+
+test rf-3 "a core switch with no rfmode is a fault" -body {
+    nisku::netlist::rf_faults [file join $::cases core_no_rfmode.spice]
+} -match glob -result {{core_no_rfmode.spice: switch without rfmode=1: xq2 *}}
+
+test rf-4 "a resistor or capacitor needs no rfmode" -body {
+    llength [nisku::netlist::rf_faults [file join $::cases leaf_good.spice]]
+} -result 2
+
 test missing-1 "a missing netlist fails" -body {
     nisku::netlist::elements [file join $::cases no_netlist.spice]
 } -returnCodes error -match glob -result "no netlist*"
