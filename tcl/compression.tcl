@@ -1,36 +1,41 @@
 namespace eval nisku::compression {
     namespace export *
-    variable levels {-10 -5 0 2 4 6 8 10 12 14 16 18 20}
+    variable settle_db 0.01
 }
 
-# time and value columns of a wrdata file of one real vector
-proc nisku::compression::read_wave {path} {
+# time column and one list per named vector of a wrdata file
+proc nisku::compression::read_wave {path names} {
     set lines [split [string trim [nisku::files::read_text $path "waveform file"]] "\n"]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $header] != 2 || [lindex $header 0] ne "time"} {
+    if {$header ne [list time {*}$names]} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }
-    set times {}
-    set values {}
+    set width [llength $header]
+    set columns [lrepeat $width {}]
     foreach line [lrange $lines 1 end] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2
-                || ![string is double -strict [lindex $fields 0]]
-                || ![string is double -strict [lindex $fields 1]]} {
+        if {[llength $fields] != $width} {
             error "$path: garbled line '$line'"
         }
-        lappend times [lindex $fields 0]
-        lappend values [lindex $fields 1]
+        for {set index 0} {$index < $width} {incr index} {
+            set field [lindex $fields $index]
+            if {![string is double -strict $field]} {
+                error "$path: garbled line '$line'"
+            }
+            lset columns $index [concat [lindex $columns $index] [list $field]]
+        }
     }
-    return [list $times $values]
+    if {[llength [lindex $columns 0]] < 2} {
+        error "$path: no wave"
+    }
+    return $columns
 }
 
-# peak amplitude at frequency over the last periods of a wave, by trapezoidal correlation
-proc nisku::compression::fundamental {times values frequency periods} {
-    set stop [lindex $times end]
-    set start [expr {$stop - $periods / double($frequency)}]
-    if {[llength $times] < 2 || $start < [lindex $times 0]} {
-        error "wave is shorter than $periods periods"
+# peak amplitude at frequency between start and stop, by trapezoidal correlation
+proc nisku::compression::fundamental {times values frequency start stop} {
+    set slack [expr {1e-9 * ($stop - $start)}]
+    if {$start < [lindex $times 0] - $slack || $stop > [lindex $times end] + $slack || $stop <= $start} {
+        error "window $start to $stop s lies outside the wave"
     }
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set in_phase 0.0
@@ -39,7 +44,7 @@ proc nisku::compression::fundamental {times values frequency periods} {
     for {set index 1} {$index < [llength $times]} {incr index} {
         set t0 [lindex $times [expr {$index - 1}]]
         set t1 [lindex $times $index]
-        if {$t1 <= $start} {
+        if {$t1 <= $start || $t0 >= $stop} {
             continue
         }
         set v0 [lindex $values [expr {$index - 1}]]
@@ -48,15 +53,19 @@ proc nisku::compression::fundamental {times values frequency periods} {
             set v0 [expr {$v0 + ($v1 - $v0) * ($start - $t0) / ($t1 - $t0)}]
             set t0 $start
         }
+        if {$t1 > $stop} {
+            set v1 [expr {$v0 + ($v1 - $v0) * ($stop - $t0) / ($t1 - $t0)}]
+            set t1 $stop
+        }
         set step [expr {$t1 - $t0}]
         set in_phase [expr {$in_phase + 0.5 * $step * ($v0 * cos($omega * $t0) + $v1 * cos($omega * $t1))}]
         set quadrature [expr {$quadrature + 0.5 * $step * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
         incr count
     }
-    if {$count < 8 * $periods} {
+    set window [expr {$stop - $start}]
+    if {$count < 8 * $window * $frequency} {
         error "too few time points in the window ($count)"
     }
-    set window [expr {$stop - $start}]
     return [expr {2.0 * hypot($in_phase, $quadrature) / $window}]
 }
 
@@ -66,6 +75,54 @@ proc nisku::compression::power_dbm {peak} {
         error "no output power"
     }
     expr {10.0 * log10($peak * $peak / (2.0 * 50.0) / 1e-3)}
+}
+
+# runs of one input level, as {level first_time last_time}
+proc nisku::compression::held_levels {times levels} {
+    set runs {}
+    set first 0
+    set count [llength $times]
+    for {set index 1} {$index <= $count} {incr index} {
+        if {$index < $count && [lindex $levels $index] == [lindex $levels $first]} {
+            continue
+        }
+        if {$index - $first > 1} {
+            lappend runs [list [lindex $levels $first] [lindex $times $first] [lindex $times [expr {$index - 1}]]]
+        }
+        set first $index
+    }
+    return $runs
+}
+
+# gain at each held level from the last window of the hold, once it agrees with the window before
+proc nisku::compression::level_gains {times outputs levels frequency window} {
+    variable settle_db
+    set runs [held_levels $times $levels]
+    if {[llength $runs] < 2} {
+        error "need at least two held input levels, got [llength $runs]"
+    }
+    set inputs {}
+    set gains {}
+    set drifts {}
+    foreach run $runs {
+        lassign $run level start stop
+        if {[llength $inputs] > 0 && $level <= [lindex $inputs end]} {
+            error "input levels must rise, $level dBm follows [lindex $inputs end] dBm"
+        }
+        if {$stop - $start < 2.0 * $window * (1 - 1e-9)} {
+            error "$level dBm is held for [expr {($stop - $start) * 1e9}] ns, shorter than two windows"
+        }
+        set last [fundamental $times $outputs $frequency [expr {$stop - $window}] $stop]
+        set before [fundamental $times $outputs $frequency [expr {$stop - 2.0 * $window}] [expr {$stop - $window}]]
+        set drift [expr {abs([power_dbm $last] - [power_dbm $before])}]
+        if {$drift > $settle_db} {
+            error [format "output at %s dBm still moves %.4f dB between its last two windows" $level $drift]
+        }
+        lappend inputs $level
+        lappend gains [expr {[power_dbm $last] - $level}]
+        lappend drifts $drift
+    }
+    return [list $inputs $gains $drifts]
 }
 
 # input power where the gain first falls 1 dB below the gain at the lowest level
