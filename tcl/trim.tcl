@@ -32,6 +32,21 @@ proc nisku::trim::code_errors {bit angle_pairs} {
     return $errors
 }
 
+# code whose step lies nearest the nominal, and that step
+proc nisku::trim::nearest_code {bit errors} {
+    if {[llength $errors] != 4} {
+        error "bit $bit: expected 4 step errors, got [llength $errors]"
+    }
+    set best 0
+    for {set code 0} {$code < 4} {incr code} {
+        nisku::figures::check_number [lindex $errors $code] "step error of bit $bit"
+        if {abs([lindex $errors $code]) < abs([lindex $errors $best])} {
+            set best $code
+        }
+    }
+    list $best [expr {[nominal $bit] + [lindex $errors $best]}]
+}
+
 proc nisku::trim::check_inputs {default_errors steps defaults} {
     if {[llength $default_errors] != 32} {
         error "expected 32 state errors, got [llength $default_errors]"

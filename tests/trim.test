@@ -72,6 +72,21 @@ foreach {order table defaults_code} {ascending {-4.6 -1.6 1.4 4.4} 2 descending 
     } -result {7.00 4.20 3}
 }
 
+foreach {order table code} {rising {-3.1 -1.2 0.7 2.6} 2 falling {2.6 0.7 -1.2 -3.1} 1} {
+    test nearest-$order "nearest code to the nominal, codes $order" -body {
+        lassign [nisku::trim::nearest_code 45 $table] picked step
+        list $picked [format %.2f $step]
+    } -result [list $code 45.70]
+}
+
+test nearest-garbled "a garbled step fails" -body {
+    nisku::trim::nearest_code 90 {0.1 0.2 x 0.3}
+} -returnCodes error -match glob -result "step error of bit 90 is not a number*"
+
+test nearest-short "three codes fail" -body {
+    nisku::trim::nearest_code 90 {0.1 0.2 0.3}
+} -returnCodes error -match glob -result "bit 90: expected 4 step errors*"
+
 test tie-1 "equal worst and rms go to the lower code sum" -body {
     set steps [flat_steps]
     dict set steps 11 {0.5 0.0 0.5 0.0}
