@@ -52,13 +52,22 @@ proc nisku::netlist::leaf_faults {path} {
     return $faults
 }
 
-# every nMOS of a core carries rf, so it needs the kit's rf model
+# every nMOS of a core carries rf, so it needs the kit's rf model, and it is written in devices of at
+# most two fingers because the extraction gives each drawn finger a bulk network of its own
 proc nisku::netlist::rf_faults {path} {
     set faults {}
     foreach line [elements $path] {
-        if {[string match -nocase "x*" $line] && [subcircuit $line] eq "sg13_lv_nmos"
-                && ![regexp -nocase {\srfmode\s*=\s*1(\s|$)} $line]} {
+        if {![string match -nocase "x*" $line] || [subcircuit $line] ne "sg13_lv_nmos"} {
+            continue
+        }
+        if {![regexp -nocase {\srfmode\s*=\s*1(\s|$)} $line]} {
             lappend faults "[file tail $path]: switch without rfmode=1: $line"
+        }
+        if {![regexp -nocase {\sng\s*=\s*(\d+)(\s|$)} $line -> fingers]} {
+            set fingers 1
+        }
+        if {$fingers > 2} {
+            lappend faults "[file tail $path]: switch of $fingers fingers in one device: $line"
         }
     }
     return $faults

@@ -45,9 +45,15 @@ test rf-3 "a core switch with no rfmode is a fault" -body {
     nisku::netlist::rf_faults [file join $::cases core_no_rfmode.spice]
 } -match glob -result {{core_no_rfmode.spice: switch without rfmode=1: xq2 *}}
 
-test rf-4 "a resistor or capacitor needs no rfmode" -body {
-    llength [nisku::netlist::rf_faults [file join $::cases leaf_good.spice]]
-} -result 2
+test rf-5 "a core switch of four fingers in one device is a fault" -body {
+    nisku::netlist::rf_faults [file join $::cases core_wide_device.spice]
+} -match glob -result {{core_wide_device.spice: switch of 4 fingers in one device: xq1 in g1 out vss sg13_lv_nmos w=20u*}}
+
+test rf-4 "only the nMOS lines of a leaf are judged" -body {
+    lsort -unique [lmap fault [nisku::netlist::rf_faults [file join $::cases leaf_good.spice]] {
+        lindex [regexp -inline {: (x\S+) } $fault] 1
+    }]
+} -result {xq1 xq2}
 
 test missing-1 "a missing netlist fails" -body {
     nisku::netlist::elements [file join $::cases no_netlist.spice]

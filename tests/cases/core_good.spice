@@ -1,6 +1,7 @@
 .subckt core_good in out c trim vss
 * switch
-xq1 in g1 out vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1   ; comment
+xq1a in g1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1   ; comment
+xq1b in g1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xr1 g1 c vss rhigh w=0.5u l=5u
 xc1 out t
 + cap_cmim w=5u l=5u
