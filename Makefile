@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 
-.PHONY: all sim unit netlist test bits bit90-corners bridge crossings clean
+.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean
 
 all: unit
 
@@ -21,7 +21,13 @@ bits:
 
 bit90-corners:
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim signoff/nisku.toml bit90 --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim signoff/nisku.toml bit90 --samples 0 --corner $$corner || exit 1; \
+	done
+
+# the band rows on the schematic cores, which signoff run judges on the extracted ones
+band-schematic:
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim signoff/nisku.toml bit90 --schematic --samples 0 --corner $$corner || exit 1; \
 	done
 
 netlist:
