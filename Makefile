@@ -2,8 +2,10 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean
+.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png
 
 all: unit
 
@@ -34,7 +36,7 @@ netlist:
 	$(TCLSH) tcl/check_netlist.tcl
 
 # kind models does not check that every corner ran, so the values are counted here
-test: unit netlist
+test: layout unit netlist
 	status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -45,6 +47,18 @@ test: unit netlist
 
 clean:
 	rm -rf build
+
+layout: build/gds/bit90_core.gds
+
+# load would pick up stale .mag files of the cells, so every build starts from an empty folder
+build/gds/bit90_core.gds: layout/bit90_core.tcl layout/rhigh_layers.py
+	rm -rf build/magic
+	mkdir -p build/magic build/gds
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bit90_core.tcl > magic.log 2>&1
+	$(PYTHON_EXE) layout/rhigh_layers.py build/magic/bit90_core.gds $@
+
+layout-png: build/gds/bit90_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/bit90_core.png
 
 # delayed state of the 90 degree bit against its off resonator path
 bridge:

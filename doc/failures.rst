@@ -61,3 +61,20 @@ These per-bit budgets of the plan are missed in the first cut. The specification
 
 * The states of the 22.5 and 11.25 degree bits differ in loss by 0.54 and 0.48 dB at tt, against 0.3 and 0.2 dB. The reference state loses 0.6 to 0.8 dB through Q1 shunted by only 13 to 23 ohm, and the delayed state about 0.2 dB. The chain's rms amplitude error is 0.39 dB against 1.5 dB.
 * The per-bit return loss of 23 dB is missed at some corners and codes (R4 in the design review).
+
+Drawn cores
+-----------
+
+These entries come from ``signoff run signoff/cores.toml`` (KLayout DRC, Magic and Netgen LVS) and from the cores bench on the extracted 90 degree core.
+
+Metal2 area of the resistor terminals
+   KLayout reported M2.d (area at least 0.144 um2) on the rhigh terminals that carry no wire, and on the 0.3 um via stack that ties the trim switches' source spine to their rings. The generator leaves a 0.36 by 0.37 um metal2 pad on each terminal. Every resistor terminal now gets a 0.4 um square metal2 pad in the top cell, and the via stack a 0.5 by 0.4 um pad.
+
+Notches at the gate bars
+   KLayout reported M2.b (space or notch under 0.21 um) where a 0.3 um gate wire met a switch's gate bar between the generator's via1 pads. Metal2 is now painted over the whole gate bar before the wire is drawn.
+
+Substrate rings joined only through the substrate
+   LVS refused a finger of Q5 that reached the rest of vss only through the substrate. Once the resistors lost their own guard rings, the rings of the trim switches, the vss bus and the main capacitors' bottom plates were joined to the other rings through the substrate alone. A metal1 rail from Q3's ring now runs down the left edge to Q7's ring.
+
+Source-drain coupling along the fingers
+   With metal2 along every source and drain strip, the extraction put 37 fF between drain and source of each 100 um switch and 48 fF from r to vss in all, and the step fell to 86.1 degrees at tt, at code 0. With these couplings taken out of the extracted netlist, the step was 90.2 degrees at code 2. The strips are now metal1 alone, and via1 and via2 sit only under the strap of their own net. This halves the coupling (20 fF across a 100 um switch, 30 fF from r to vss) and gives 88.2 degrees at tt.
