@@ -1,26 +1,35 @@
 .subckt bit11_core in out t m c cb trim_1 trim_0 vss
-* bypass and arm switches
-xq1 in gate1 out vss sg13_lv_nmos w=80u l=0.13u ng=16 rfmode=1  ; low ron for return loss in the reference state
+* bypass switch
+* the drains alternate between in and out, because the shared drain of a two-finger device has about
+* half the junction of its two sources and one orientation would load the ports unequally.
+xq1_0 in gate1 out vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1  ; 48 um, the least port capacitance that keeps the corner spread within the trim range
+xq1_1 out gate1 in vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+xq1_2 in gate1 out vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+xq1_3 out gate1 in vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+xq1_4 in gate1 out vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+xq1_5 out gate1 in vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xrg1 gate1 cb vss rhigh w=0.5u l=5u
-xq2 t gate2 m vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1  ; carries the arm current, coff counts in c2
+
+* arm switches, drains on t and m
+xq2_0 t gate2 m vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, just enough to short c2 in the reference state
 xrg2 gate2 cb vss rhigh w=0.5u l=5u
-xq3 m gate3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1  ; kept small to hold c3 down
+xq3_0 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, small to keep the capacitance on m low
 xrg3 gate3 c vss rhigh w=0.5u l=5u
 
 * main capacitor
-xc2 t m cap_cmim w=2.2u l=2.2u  ; most of c2 comes from switch junctions
+xc2 t m cap_cmim w=3.49u l=3.49u  ; the rest of c2 comes from junctions and the port capacitance of q1
 
 * trim units
 * the units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
 * moves only the delayed state.
-xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xrgt0 gate_trim0 trim_0 vss rhigh w=0.5u l=5u
-xct0 unit0 m cap_cmim w=2.1u l=2.1u  ; about 0.7 degree a code
+xct0 unit0 m cap_cmim w=2.6u l=2.6u  ; about 1 degree a code, to span the corner spread of ron in q1
 xrt0 unit0 vss vss rhigh w=0.5u l=5u
-xs1 t gate_trim1 unit1 vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xs1 t gate_trim1 unit1 vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xrgt1 gate_trim1 trim_1 vss rhigh w=0.5u l=5u
-xct1a unit1 m cap_cmim w=2.1u l=2.1u
-xct1b unit1 m cap_cmim w=2.1u l=2.1u
+xct1_0 unit1 m cap_cmim w=2.6u l=2.6u
+xct1_1 unit1 m cap_cmim w=2.6u l=2.6u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
 
 * dc return of in, t and out
