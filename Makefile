@@ -29,7 +29,7 @@ bit90-corners:
 # the band rows on the schematic cores, which signoff run judges on the extracted ones
 band-schematic:
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim signoff/nisku.toml bit90 --schematic --samples 0 --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim signoff/nisku.toml bit90 --schematic --samples 0 --at schematic_cores=1 --corner $$corner || exit 1; \
 	done
 
 netlist:
@@ -67,5 +67,5 @@ bridge:
 	done
 
 # once before the corners are closed, outside CI
-crossings:
+crossings: layout
 	$(TCLSH) tcl/crossings.tcl

@@ -8,6 +8,9 @@ nisku bits alone between 50 ohm ports, 12 GHz, default trim codes
 .include spice/bit11.spice
 .include spice/default_codes.spice
 
+* drawn cores extracted by signoff, so their schematic wire loads stay out
+.param schematic_cores=0
+
 .param state=0
 vsupply vdd 0 {vdd}
 
@@ -29,7 +32,7 @@ vt90_1 drive90_1 0 {vdd*floor(code90/2)}
 rt90_1 drive90_1 trim90_1 1k
 vt90_0 drive90_0 0 {vdd*(code90-2*floor(code90/2))}
 rt90_0 drive90_0 trim90_0 1k
-xbit90 in90 out90 phase90 trim90_1 trim90_0 vdd 0 bit90
+xbit90 in90 out90 phase90 trim90_1 trim90_0 vdd 0 bit90 wire={schematic_cores}
 vport3 in90 0 dc 0 ac 1 portnum 3 z0 50
 vport4 out90 0 dc 0 ac 0 portnum 4 z0 50
 

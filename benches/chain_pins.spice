@@ -8,6 +8,9 @@
 .include spice/nisku.spice
 .include spice/default_codes.spice
 
+* drawn cores extracted by signoff, so their schematic wire loads stay out
+.param schematic_cores=0
+
 * state and trim code, altered by the benches
 .param b180=0 b90=0 b45=0 b22=0 b11=0
 .param t180={code180} t90={code90} t45={code45} t22={code22} t11={code11}
@@ -50,3 +53,4 @@ rt11_0 drive11_0 trim11_0 1k
 
 xdut rfin rfout phase180 phase90 phase45 phase22 phase11
 + trim180_1 trim180_0 trim90_1 trim90_0 trim45_1 trim45_0 trim22_1 trim22_0 trim11_1 trim11_0 vdd 0 nisku
++ schematic_cores={schematic_cores}

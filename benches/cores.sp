@@ -5,6 +5,9 @@ nisku 90 and 45 degree bits alone between 50 ohm ports, 12 GHz, every trim code
 .include spice/bit90.spice
 .include spice/bit45.spice
 
+* drawn cores extracted by signoff, so their schematic wire loads stay out
+.param schematic_cores=0
+
 .param state=0 code=0
 vsupply vdd 0 {vdd}
 vphase drive 0 {vdd*state}
@@ -14,7 +17,7 @@ rtrim_1 drive_1 trim_1 1k
 vtrim_0 drive_0 0 {vdd*(code-2*floor(code/2))}
 rtrim_0 drive_0 trim_0 1k
 
-xbit90 in90 out90 phase trim_1 trim_0 vdd 0 bit90
+xbit90 in90 out90 phase trim_1 trim_0 vdd 0 bit90 wire={schematic_cores}
 vport1 in90 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out90 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -67,25 +67,26 @@ proc nisku::band::broadband_theta {ratio} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# ideal step of the parallel resonator against a quarter-wave line, from the line equations
-proc nisku::band::ideal_step {frequency {center 12e9} {z0 50.0}} {
+# ideal step of the parallel resonator against a quarter-wave line, from the line equations, with the
+# stub of impedance zp sized from the broadband condition
+proc nisku::band::ideal_step {frequency {zp 50.0} {center 12e9} {z0 50.0}} {
     set pi [expr {acos(-1)}]
-    set theta [broadband_theta 1.0]
+    set theta [broadband_theta [expr {$zp / $z0}]]
     set omega [expr {2.0 * $pi * $frequency}]
     set omega0 [expr {2.0 * $pi * $center}]
-    set capacitance [expr {(1.0 / $z0) / tan($theta) / $omega0}]
-    set susceptance [expr {$omega * $capacitance - (1.0 / $z0) / tan($theta * $frequency / $center)}]
+    set capacitance [expr {(1.0 / $zp) / tan($theta) / $omega0}]
+    set susceptance [expr {$omega * $capacitance - (1.0 / $zp) / tan($theta * $frequency / $center)}]
     set reference [expr {-atan($susceptance * $z0 / 2.0) * 180.0 / $pi}]
     set line [expr {-90.0 * $frequency / $center}]
     return [expr {$reference - $line}]
 }
 
 # largest distance of a step sweep from the ideal curve within the band
-proc nisku::band::ideal_deviation {sweep low high} {
+proc nisku::band::ideal_deviation {sweep low high {zp 50.0}} {
     set worst ""
     foreach {frequency step} $sweep {
         if {[in_band $frequency $low $high]} {
-            set deviation [expr {abs($step - [ideal_step $frequency])}]
+            set deviation [expr {abs($step - [ideal_step $frequency $zp])}]
             if {$worst eq "" || $deviation > $worst} {
                 set worst $deviation
             }

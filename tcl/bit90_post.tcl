@@ -2,6 +2,12 @@ lappend auto_path [file join [file dirname [file normalize [info script]]]]
 package require nisku
 
 set directory $::env(SIGNOFF_DIR)
+
+# the ideal curve takes the stub impedance that the bit is built with
+set level [nisku::files::read_text [file join [pwd] spice bit90.spice] "90 degree level"]
+if {![regexp -line {^xstub1\s.*\sz0=([0-9.]+)} $level -> stub_impedance]} {
+    error "no stub impedance in spice/bit90.spice"
+}
 set sweeps {}
 for {set state 0} {$state < 32} {incr state} {
     if {$state & 8} {
@@ -20,6 +26,6 @@ puts [format "step_max_deg = %.4f" $greatest]
 puts [format "step_f0_deg = %.4f" [nisku::band::step_at [dict get $sweeps 0] 12e9]]
 set deviation 0.0
 foreach sweep [dict values $sweeps] {
-    set deviation [expr {max($deviation, [nisku::band::ideal_deviation $sweep 9e9 15e9])}]
+    set deviation [expr {max($deviation, [nisku::band::ideal_deviation $sweep 9e9 15e9 $stub_impedance])}]
 }
 puts [format "ideal_dev_max_deg = %.4f" $deviation]

@@ -15,10 +15,18 @@ set top [file join $root build crossings]
 file delete -force $top
 file mkdir $top
 
+# drawn cores as signoff extracts them, the rest from their schematics
+set drawn {bit90_core}
+exec signoff extract [file join $root signoff cores.toml] {*}$drawn >@ stdout 2>@ stderr
 set cells [file join $top cells.spice]
 set handle [open $cells w]
 foreach block {driver bit180_core bit90_core bit45_core bit22_core bit11_core} {
-    puts $handle [nisku::files::read_text [file join $root spice $block.spice] netlist]
+    if {$block in $drawn} {
+        set path [file join $root build extracted $block.spice]
+    } else {
+        set path [file join $root spice $block.spice]
+    }
+    puts $handle [nisku::files::read_text $path netlist]
 }
 close $handle
 

@@ -46,13 +46,18 @@ test ideal-2 "ideal curve from the line equations" -body {
     lmap frequency {9e9 12e9 15e9} {format %.1f [nisku::band::ideal_step $frequency]}
 } -result {92.1 90.0 93.0}
 
+test ideal-3 "ideal curve with a 32.5 ohm stub on the broadband condition" -body {
+    list [format %.2f [expr {[nisku::band::broadband_theta 0.65] * 180.0 / acos(-1)}]] \
+        [lmap frequency {9e9 12e9 15e9} {format %.1f [nisku::band::ideal_step $frequency 32.5]}]
+} -result {57.69 {91.8 90.0 92.7}}
+
 foreach {order low high} {first -3.0 2.0 second 2.0 -3.0} {
     test ideal-deviation-$order "largest distance from the ideal curve, $order order" -body {
         set sweep {}
         foreach frequency {9e9 12e9 15e9 18e9} offset [list $low 0.0 $high 7.0] {
-            lappend sweep $frequency [expr {[nisku::band::ideal_step $frequency] + $offset}]
+            lappend sweep $frequency [expr {[nisku::band::ideal_step $frequency 32.5] + $offset}]
         }
-        format %.3f [nisku::band::ideal_deviation $sweep 9e9 15e9]
+        format %.3f [nisku::band::ideal_deviation $sweep 9e9 15e9 32.5]
     } -result 3.000
 }
 
