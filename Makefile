@@ -48,17 +48,18 @@ test: layout unit netlist
 clean:
 	rm -rf build
 
-layout: build/gds/bit90_core.gds
+layout: build/gds/bit90_core.gds build/gds/bit45_core.gds
 
 # load would pick up stale .mag files of the cells, so every build starts from an empty folder
-build/gds/bit90_core.gds: layout/bit90_core.tcl layout/rhigh_layers.py
-	rm -rf build/magic
-	mkdir -p build/magic build/gds
-	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bit90_core.tcl > magic.log 2>&1
-	$(PYTHON_EXE) layout/rhigh_layers.py build/magic/bit90_core.gds $@
+build/gds/%_core.gds: layout/%_core.tcl layout/draw.tcl layout/rhigh_layers.py
+	rm -rf build/magic/$*
+	mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*_core.tcl > magic.log 2>&1
+	$(PYTHON_EXE) layout/rhigh_layers.py build/magic/$*/$*_core.gds $@
 
-layout-png: build/gds/bit90_core.gds
-	$(PYTHON_EXE) layout/png.py $< doc/bit90_core.png
+layout-png: build/gds/bit90_core.gds build/gds/bit45_core.gds
+	$(PYTHON_EXE) layout/png.py build/gds/bit90_core.gds doc/bit90_core.png
+	$(PYTHON_EXE) layout/png.py build/gds/bit45_core.gds doc/bit45_core.png
 
 # delayed state of the 90 degree bit against its off resonator path
 bridge:

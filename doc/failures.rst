@@ -65,7 +65,7 @@ These per-bit budgets of the plan are missed in the first cut. The specification
 Drawn cores
 -----------
 
-These entries come from ``signoff run signoff/cores.toml`` (KLayout DRC, Magic and Netgen LVS) and from the cores bench on the extracted 90 degree core.
+These entries come from ``signoff run signoff/cores.toml`` (KLayout DRC, Magic and Netgen LVS) and from the cores bench on the extracted cores.
 
 Metal2 area of the resistor terminals
    KLayout reported M2.d (area at least 0.144 um2) on the rhigh terminals that carry no wire, and on the 0.3 um via stack that ties the trim switches' source spine to their rings. The generator leaves a 0.36 by 0.37 um metal2 pad on each terminal. Every resistor terminal now gets a 0.4 um square metal2 pad in the top cell, and the via stack a 0.5 by 0.4 um pad.
@@ -78,3 +78,15 @@ Substrate rings joined only through the substrate
 
 Source-drain coupling along the fingers
    With metal2 along every source and drain strip, the extraction put 37 fF between drain and source of each 100 um switch and 48 fF from r to vss in all, and the step fell to 86.1 degrees at tt, at code 0. With these couplings taken out of the extracted netlist, the step was 90.2 degrees at code 2. The strips are now metal1 alone, and via1 and via2 sit only under the strap of their own net. This halves the coupling (20 fF across a 100 um switch, 30 fF from r to vss) and gives 88.2 degrees at tt.
+
+Rings of the stacked bypass halves
+   KLayout reported Act.b (Activ space at least 0.21 um) between the two eight-finger halves of Q1 in the 45 degree core, and LVS refused the trim resistor xrt0, whose vss end reached the rest of vss only through the substrate. The halves were stacked ring against ring, which left 0.06 um between their Activ rings and 0.2 um between their metal1 rings. The lower half, the trim switches and the rail between them therefore formed an island of vss. The halves are now 6.18 um apart, so they share one ring.
+
+Gate bar of a one-finger switch
+   KLayout reported M2.d on the upper gate bar of the one-finger trim switch xs0, whose metal2 bar from the generator is 0.51 by 0.29 um less its notches. Metal2 is now painted over both gate bars of that switch.
+
+TopMetal1 beside the capacitor units
+   KLayout reported MIM.e (TopMetal1 at least 0.6 um from a MIM) on both sides of the t tab, which left the bottom row of the array between two units 1.75 um apart. The bottom TopMetal1 row now reaches 0.68 um below the units, and the tab leaves the row there.
+
+Step of the drawn 45 degree core
+   With its wire loads dropped from the level, the extracted core raised the step at code 1 from 44.67 degrees (schematic with wire loads) to 45.85 degrees at tt, and every corner wanted code 0 or 1. The extraction puts 15.3 fF between in and out along the fingers of Q1, 12.3 fF between t and m (the fingers of Q2 and the t ring of TopMetal1 over the shared bottom plate) and 14.9 fF from m to vss. L1 is now 260 pH instead of 270.4 pH, which gives 44.76 degrees at code 1 at tt and leaves every corner within 0.54 degree of 45 at its nearest code.

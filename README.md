@@ -71,6 +71,6 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make bit90-corners` | the 90 degree band bench at the four corners |
 | `make bridge` | the 90 degree bit's delayed state from 9 to 18 GHz against its off resonator path, at tt and ff_cold |
 | `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
-| `make layout`, `make layout-png` | the GDS of the drawn 90 degree core in build/gds/ from layout/bit90_core.tcl, and its picture doc/bit90_core.png |
+| `make layout`, `make layout-png` | the GDS of the drawn 90 and 45 degree cores in build/gds/ from layout/bit90_core.tcl and layout/bit45_core.tcl, and their pictures doc/bit90_core.png and doc/bit45_core.png |
 
 Kind models in signoff checks neither that every corner ran nor that a block is transistors. `make test` therefore counts the values of every binding row at every corner (tcl/check_corners.tcl) and reads every leaf block for kit devices only and every level for subcircuits and wire loads only (tcl/check_netlist.tcl).
