@@ -43,7 +43,7 @@ vt45_1 drive45_1 0 {vdd*floor(code45/2)}
 rt45_1 drive45_1 trim45_1 1k
 vt45_0 drive45_0 0 {vdd*(code45-2*floor(code45/2))}
 rt45_0 drive45_0 trim45_0 1k
-xbit45 in45 out45 phase45 trim45_1 trim45_0 vdd 0 bit45
+xbit45 in45 out45 phase45 trim45_1 trim45_0 vdd 0 bit45 wire={schematic_cores}
 vport5 in45 0 dc 0 ac 1 portnum 5 z0 50
 vport6 out45 0 dc 0 ac 0 portnum 6 z0 50
 

@@ -21,7 +21,7 @@ xbit90 in90 out90 phase trim_1 trim_0 vdd 0 bit90 wire={schematic_cores}
 vport1 in90 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out90 0 dc 0 ac 0 portnum 2 z0 50
 
-xbit45 in45 out45 phase trim_1 trim_0 vdd 0 bit45
+xbit45 in45 out45 phase trim_1 trim_0 vdd 0 bit45 wire={schematic_cores}
 vport3 in45 0 dc 0 ac 1 portnum 3 z0 50
 vport4 out45 0 dc 0 ac 0 portnum 4 z0 50
 

@@ -2,22 +2,25 @@
 * bypass switch
 * the drains alternate between in and out, because the shared drain of a two-finger device has about
 * half the junction of its two sources and one orientation would load the ports unequally.
-xq1_0 in gate1 out vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1  ; 48 um, the least port capacitance that keeps the corner spread within the trim range
-xq1_1 out gate1 in vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
-xq1_2 in gate1 out vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
-xq1_3 out gate1 in vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
-xq1_4 in gate1 out vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
-xq1_5 out gate1 in vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+xq1_0 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 80 um, ron comparable with 2 w0 l1, hence the larger l1 and c2
+xq1_1 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_2 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_3 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_4 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_5 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_6 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_7 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xrg1 gate1 cb vss rhigh w=0.5u l=5u
 
 * arm switches, drains on t and m
-xq2_0 t gate2 m vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, just enough to short c2 in the reference state
+xq2_0 t gate2 m vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, in series with the open arm in the reference state
 xrg2 gate2 cb vss rhigh w=0.5u l=5u
-xq3_0 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, small to keep the capacitance on m low
+xq3_0 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 20 um, small because c3 is only 61 fF
+xq3_1 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xrg3 gate3 c vss rhigh w=0.5u l=5u
 
 * main capacitor
-xc2 t m cap_cmim w=3.49u l=3.49u  ; the rest of c2 comes from junctions and the port capacitance of q1
+xc2 t m cap_cmim w=4.79u l=4.79u  ; 34 fF, the rest of c2 is the off capacitance of q2 and the trim
 
 * trim units
 * the units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
@@ -31,6 +34,10 @@ xrgt1 gate_trim1 trim_1 vss rhigh w=0.5u l=5u
 xct1_0 unit1 m cap_cmim w=2.6u l=2.6u
 xct1_1 unit1 m cap_cmim w=2.6u l=2.6u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
+
+* arm capacitor
+* with the off capacitance of q3 and the junctions and wiring on t and m it makes c3 = 2 l1/z0^2 (61.1 fF)
+xc3 m vss cap_cmim w=4.14u l=4.14u
 
 * dc return of in, t and out
 xrt t vss vss rhigh w=0.5u l=5u

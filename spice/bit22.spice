@@ -1,17 +1,21 @@
 .subckt bit22 in out phase trim_1 trim_0 vdd vss wire=1
-xcore in out t m c cb trim_1 trim_0 vss bit22_core
+xcore core_in core_out t m c cb trim_1 trim_0 vss bit22_core
 xdriver phase c cb vdd vss driver
 
+* port sections
+* q1 and its wiring put about 38 fF on core_in and on core_out, and each inductor makes a low-pass section of it
+xport_in in core_in inductor l=105p
+xport_out core_out out inductor l=105p
+
 * t section and shunt arm
-xl1in in t inductor l=152.6p
-xl1out t out inductor l=152.6p
-* l2 keeps the arm inductive in the reference state, where it cancels the junctions of q1 at the ports.
-* m carries no capacitor of its own, because a resonant arm narrows the band of the reference match.
-xl2 m vss inductor l=2.5n
+* l1 is 4 % above z0 tan(phi/2)/w0 (131.9 pH), because ron of q1 across the t makes the reference state lag.
+xl1in core_in t inductor l=137.2p
+xl1out t core_out inductor l=137.2p
+xl2 m vss inductor l=1.602n  ; 1/(w0^2 c3), so the arm is open at 12 GHz in the reference state
 
 * estimated wire loads
-cwin in vss {wire*3f}
-cwout out vss {wire*3f}
+cwin core_in vss {wire*3f}
+cwout core_out vss {wire*3f}
 cwt t vss {wire*3f}
-cwm m vss {wire*4.06f}  ; with 2 % of the cmim bottom plates on m
+cwm m vss {wire*5.9f}  ; with 2 % of the cmim bottom plates on m and the feed of the arm capacitor
 .ends

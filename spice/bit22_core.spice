@@ -2,7 +2,7 @@
 * bypass switch
 * the drains alternate between in and out, because the shared drain of a two-finger device has about
 * half the junction of its two sources and one orientation would load the ports unequally.
-xq1_0 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 80 um, a wider switch loses as much in its junctions as it saves in ron
+xq1_0 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 100 um, less ron keeps l1 within 4 % of its formula value
 xq1_1 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xq1_2 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xq1_3 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
@@ -10,29 +10,41 @@ xq1_4 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xq1_5 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xq1_6 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xq1_7 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_8 in gate1 out vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq1_9 out gate1 in vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xrg1 gate1 cb vss rhigh w=0.5u l=5u
 
 * arm switches, drains on t and m
-xq2_0 t gate2 m vss sg13_lv_nmos w=14u l=0.13u ng=2 rfmode=1  ; 14 um, just enough to short c2 in the reference state
+xq2_0 t gate2 m vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, in series with the open arm in the reference state
 xrg2 gate2 cb vss rhigh w=0.5u l=5u
-xq3_0 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 10 um, small to keep the capacitance on m low
+xq3_0 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; 60 um, carries c2 in the delayed state, and its 28 fF off is part of c3
+xq3_1 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq3_2 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq3_3 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq3_4 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+xq3_5 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xrg3 gate3 c vss rhigh w=0.5u l=5u
 
 * main capacitor
-xc2 t m cap_cmim w=4.7u l=4.7u  ; the rest of c2 comes from junctions and the port capacitance of q1
+xc2 t m cap_cmim w=7.33u l=7.33u  ; 81 fF, the rest of c2 is the off capacitance of q2 and the trim
 
 * trim units
 * the units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
 * moves only the delayed state.
 xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xrgt0 gate_trim0 trim_0 vss rhigh w=0.5u l=5u
-xct0 unit0 m cap_cmim w=2.0u l=2.0u  ; about 0.7 degree a code
+xct0 unit0 m cap_cmim w=2.0u l=2.0u  ; about 0.75 degree a code
 xrt0 unit0 vss vss rhigh w=0.5u l=5u
 xs1 t gate_trim1 unit1 vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xrgt1 gate_trim1 trim_1 vss rhigh w=0.5u l=5u
 xct1_0 unit1 m cap_cmim w=2.0u l=2.0u
 xct1_1 unit1 m cap_cmim w=2.0u l=2.0u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
+
+* arm capacitor
+* with the off capacitance of q3 and the junctions and wiring on t and m it makes c3 = 2 l1/z0^2 (109.8 fF)
+xc3_0 m vss cap_cmim w=4.25u l=4.25u
+xc3_1 m vss cap_cmim w=4.25u l=4.25u
 
 * dc return of in, t and out
 xrt t vss vss rhigh w=0.5u l=5u

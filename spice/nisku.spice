@@ -5,7 +5,7 @@
 * schematic_cores=0 leaves out the wire loads of the drawn 90 and 45 degree cores, for use with their extraction
 xbit11 rfin node1 phase11 trim11_1 trim11_0 vdd vss bit11
 xbit180 node1 node2 phase180 trim180_1 trim180_0 vdd vss bit180
-xbit45 node2 node3 phase45 trim45_1 trim45_0 vdd vss bit45
+xbit45 node2 node3 phase45 trim45_1 trim45_0 vdd vss bit45 wire={schematic_cores}
 xbit90 node3 node4 phase90 trim90_1 trim90_0 vdd vss bit90 wire={schematic_cores}
 xbit22 node4 rfout phase22 trim22_1 trim22_0 vdd vss bit22
 .ends
