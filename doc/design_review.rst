@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who got only the specification and the plan and worked concrete cases by hand. A second reading of the plan added two cases against the 90 degree bit. The table keeps each failing case, its severity, the fix or the reason for none, and the run or test that covers it. Severity A blocks a specification row, B costs most of a margin, and C is minor.
 
-Figures named below come from the schematic, in the run named beside them. ``signoff run`` is ``signoff run signoff/nisku.toml`` as ``make test`` calls it.
+Figures named below come from the run named beside them. ``signoff run`` is ``signoff run signoff/nisku.toml`` as ``make test`` calls it. The rows R1 to F4 give the figures of the first transistor cut, simulated on the schematic with the kit's default MOS model, unless a row names a later run. The rows from R13 on give the figures of the present design, with the core switches on the kit's RF model and the 90 and 45 degree cores extracted.
 
 Review of the plan
 ------------------
@@ -25,8 +25,8 @@ Review of the plan
    * - R2
      - The extracted-core row for the 90 degree bit would be judged on the schematic.
      - A
-     - Once drawn, bit90_core and bit45_core get their layout keys in signoff/nisku.toml. The cores are not drawn yet, so bit90_trimmed is met on the schematic only and the layouts are listed in signoff/pending.
-     - Not run yet (pending: layout_bit90_core, layout_bit45_core, analog_configuration).
+     - bit90_core and bit45_core are drawn (layout/bit90_core.tcl, layout/bit45_core.tcl) and carry their layout keys with parasitics "c" in signoff/nisku.toml, so every chain row runs on the extracted cores.
+     - ``signoff run``: the report lists no "simulated from the SPICE netlist" note for the two cores. @@R2
    * - R3
      - Picking each bit's code separately ignores how errors of one sign add up in the states that set several bits.
      - A
@@ -40,8 +40,8 @@ Review of the plan
    * - R5
      - In the reference state of a bridged-T bit, Q1's on-resistance is shunted by 2 w0 L1, so the reference state lags and the step comes out short.
      - B
-     - Each bridged-T bit is sized from its reference state with Q1's on-resistance and junctions included. Q1 is 140, 100 and 80 um, and L2 is set below resonance with C3 so that the arm cancels Q1's junctions.
-     - ``make bits``: step error at tt -0.01, 0.00 and 0.00 degree for the 45, 22.5 and 11.25 degree bits, and +0.10, -0.85 and -1.08 degree at ss_hot, inside the trim range. Reference S11 at tt -39.2, -32.9 and -27.2 dB.
+     - Each bridged-T bit is sized from its reference state with Q1's on-resistance included. Q1 is 90, 100 and 80 um. L1 is at the formula value for the 45 degree bit and 4 and 17 percent above it for the 22.5 and 11.25 degree bits, with C2 raised with it.
+     - @@R5
    * - R6
      - The 180 degree step sits on the (-180, 180] cut, so an unwrapped comparison picks the wrong code.
      - B
@@ -50,8 +50,8 @@ Review of the plan
    * - R7
      - At ff_cold the 90 degree step runs too close to 100 degrees before trim.
      - B
-     - The resonator and the default code centre the band edges of every corner. The stub is lengthened to 42 degrees (see Changes in the build).
-     - ``signoff run``: least 86.78 degrees (ss_hot), greatest 96.25 degrees (ff_cold), over all four neighbour states from 9 to 15 GHz, which leaves 6.8 and 3.7 degrees to the limits.
+     - The resonator and the default code centre the band edges of every corner. The stub is now sized from the broadband condition at Zp = 32.5 ohm (see Changes on the RF model).
+     - @@R7
    * - R8
      - The trim rule was written on the capacitor's spread, not on the step's.
      - C
@@ -93,16 +93,16 @@ Second reading of the plan
    * - S1
      - The 90 degree band bench held its neighbours in the reference state, although their states move the step by several degrees at the band edges.
      - A
-     - The bit90 bench runs the bit between bit45 and bit22 in all four combinations of their states and takes the least and greatest step over them and over 9 to 15 GHz. The resonator was chosen from those extremes.
-     - ``signoff run`` bit90 rows. At ss_cold the band-edge step at 15 GHz is 93.9 degrees with both neighbours in the reference state and 87.4 with both delayed, so the case held. The extremes over every state and corner are 86.78 and 96.25 degrees.
+     - The bit90 bench first ran the bit between bit45 and bit22 in all four combinations of their states. It now runs the whole chain over all 16 states of the other bits (R14).
+     - At ss_cold in the first cut, the band-edge step at 15 GHz was 93.9 degrees with both neighbours in the reference state and 87.4 with both delayed, so the case held. The present figures are under R14.
    * - S2
      - Four codes of at most 2 degrees cannot span a corner shift of about 9 degrees at 12 GHz.
      - A
      - None needed. The shift assumed in the case does not occur in this design.
      - Block runs during design: the 12 GHz step at the default code spreads from 87.4 (ss_hot) to 92.2 degrees (ff_cold), 4.8 degrees, and the crossings fall inside that range. The unit moves the step by 1.7 degrees a code at tt (1.97 at most), so the four codes span 5.1 degrees and the nearest code leaves at most 0.7 degree. Trim bench in ``signoff run``: the 90 degree step after trim is 89.35 to 90.11 degrees.
 
-Changes in the build
---------------------
+Changes in the first cut
+------------------------
 
 The first transistor cut changed element values and added port sections to the 90 degree bit. A reviewer who got only the specification, the plan and a description of these changes worked cases against them in ngspice with switch models scaled from the kit.
 
@@ -133,25 +133,128 @@ The first transistor cut changed element values and added port sections to the 9
      - Fix
      - Run or test, and result
    * - F1
-     - With a 42 degree stub the left side of the broadband condition is 2.75, not pi, so the 90 degree bit is no longer sized from the condition alone. No choice of Zp keeps the condition and flattens the slope that the port sections add: with those sections, 36.62 degrees and 357 fF give 94.2, 90.0 and 89.2 degrees at 9, 12 and 15 GHz, 3.8 degrees off the ideal curve. No bench measured how closely the bit reproduces the ideal curve.
+     - With a 42 degree stub the left side of the broadband condition is 2.75, not pi, so the 90 degree bit is no longer sized from the condition alone. No choice of Zp keeps the condition and flattens the slope that the port sections add. No bench measured how closely the bit reproduces the ideal curve.
      - B
-     - The condition sets the starting point (36.62 degrees, 357 fF), and the stub is then refitted to cancel the slope that the port sections add. This departure is kept and written down here. The bit90 bench now prints ideal_dev_max_deg, the largest distance of the step from the ideal curve of the line equations (92.1, 90.0 and 93.0 degrees at 9, 12 and 15 GHz) over 9 to 15 GHz and all four neighbour states.
-     - tests/band.test ideal-1 to ideal-deviation-empty. ``signoff sim signoff/nisku.toml bit90 --corner tt``: ideal_dev_max_deg = 3.28 degrees. No limit is set on it. The model is to plot the curve beside the lumped ladders and the transistor bit.
+     - The stub is now sized from the condition itself, taken at Zp = 32.5 ohm (57.69 degrees, C = 258 fF), and the capacitance at r is made up of junctions, wiring and cmim units to that value. The bit90 bench prints ideal_dev_max_deg, the largest distance of the step from the ideal curve of the line equations at the stub's own impedance, over 9 to 15 GHz and all 16 states of the other bits.
+     - tests/band.test ideal-1 to ideal-3 and ideal-deviation-empty. @@F1 No limit is set on it. The model is to plot the curve beside the lumped ladders and the transistor bit.
    * - F2
-     - The delay line was described as a 50 ohm quarter wave once the switch junctions load it. At 62 ohm and 75 degrees it needs about 57 fF at each end, while the junctions give about 40 fF, so the match of the delayed state also depends on the port sections.
+     - The delay line was described as a 50 ohm quarter wave once the switch junctions load it, while its match also depends on the port sections.
      - C
-     - The comment in spice/bit90.spice now says so. When the core is drawn, the capacitance at the line ends comes from extraction and is checked by the bit90 rows.
-     - ``make bits``: delayed state of the 90 degree bit returns 34.6 and 31.9 dB at tt.
+     - The line is six sections of 51 ohm and 74.4 degrees in all, and the junctions at its ends make up the rest of the quarter wave. The capacitance at the line ends now comes from the extracted core.
+     - @@F2
    * - F3
      - The per-bit budget table of the plan no longer holds: the states of the 22.5 and 11.25 degree bits differ by 0.53 and 0.48 dB, and some bits return less than 23 dB at some corners and codes.
      - C
-     - None in the circuit. The chain meets its rows (rms amplitude error 0.39 dB at worst, return loss 18.3 dB at worst). The missed budgets are listed in doc/failures.rst.
-     - ``signoff run``.
+     - None in the circuit. The missed budgets of the present design are listed in doc/failures.rst.
+     - @@F3
    * - F4
      - The stretch row for the rms phase error from 9 to 15 GHz after trim is likely missed. By the reviewer's estimate the chain errs 19.7 degrees rms at 15 GHz and 9.0 degrees at 9 GHz at tt with default codes, mostly from the 180 and 45 degree bits (196.9 and 51.2 degrees at 15 GHz).
      - C
      - None needed for sign-off. The row is a stretch goal of the model and will be printed as measured.
      - Not run yet (pending: model).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as it landed, with ngspice runs of the whole chain. Three cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 28 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Run or test, and result
+   * - R13
+     - Every core switch used the kit's default MOS model, while the RF mode of the same device (rfmode=1) is the one calibrated for RF. With it and no other change, ``signoff run`` failed the output return loss (8.0 dB at ff_cold) and the 90 degree band (76.5 degrees at ss_cold), and the loss after trim rose to 13.0 dB at ss_hot.
+     - A
+     - Every nMOS in the five cores takes rfmode=1, written as parallel devices of at most two fingers (see Changes on the RF model), and every bit was re-centred at every corner. The drivers keep the default mode. signoff passes rfmode=1 to the extracted devices.
+     - @@R13
+   * - R14
+     - The 90 degree band rows were measured with bit45 and bit22 around bit90, but the state of the 180 degree bit moves the step by 7 degrees at 15 GHz. In the whole chain the step reached 100.10 degrees at 15 GHz at ss_hot and 102.86 degrees at the ss, bcs, 1.08 V, 85 C crossing.
+     - A
+     - The bit90 bench runs the whole nisku from 9 to 15 GHz in 50 MHz steps at default codes and takes the step between states s and s+8 for all 16 states of the other bits. The resonator, the port sections and the 180 degree bit's high-pass match were chosen from those extremes, with at least 3 degrees to each limit.
+     - @@R14
+   * - R15
+     - The P1dB transient was read before the gate networks settle, and the input P1dB moved from 10.78 to 10.61 dBm over 30 ns.
+     - C
+     - The bench holds each level 6 ns and reads a level only once its last two 1 ns windows agree within 0.01 dB, and fails otherwise.
+     - @@R15
+
+Changes on the RF model
+-----------------------
+
+The re-centring on the RF model changed these values against the plan. The switch widths are totals over parallel two-finger devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - Every core switch written as parallel devices of at most two fingers, each behind the switch's one rhigh gate resistor
+     - The kit's RF model puts one bulk resistance of 0.002/(finger width in m) ohm behind all the junctions of a device, whatever its finger count, while Magic extracts one device per finger. A bit tuned on single multi-finger devices lost 10 to 20 dB of return loss once simulated finger by finger. The netlist check fails a core nMOS with more than two fingers or without rfmode=1.
+   * - 90 degree bit: stub from the broadband condition at Zp = 32.5 ohm, three sections of 19.23 degrees (57.69 degrees, C = 258 fF)
+     - At Zp = Z0 the 12 GHz step spread from 87.7 (ss_hot) to 91.7 degrees (ff_cold), because the capacitor's corner moves only the reference path. At the lower Zp most of the capacitance at r is switch junction and wiring, which track the junctions at the line ends.
+   * - 90 degree bit: 130 pH port sections, q1 and q2 of 80 um, q3, q4 and q5 of 100 um in 10 um fingers, delay line of 51 ohm and 74.4 degrees, two 3 um main cmim units and trim units of one and two units, default code 2
+     - The two-finger switches put about 50 fF of junction at each port node, which the port inductor turns into a low-pass section. The 10 um fingers halve the bulk resistance.
+   * - 180 degree bit: high-pass T of 493 fF and 0.581 nH, low-pass T of 0.82 nH and 279 fF, arms of 75 and 60 um, trim units of 11.7 and 22.0 fF
+     - The high-pass cutoff moves to about 6.7 GHz, further below the band, which holds the 90 degree band in the whole chain (R14).
+   * - Bridged-T bits: C3 = 2 L1/Z0^2 as a cmim on m with Q3's off capacitance, L2 = 1/(w0^2 C3), C2 with Q2's off capacitance and the trim absorbed, port sections of 90, 105 and 85 pH, Q1 of 90, 100 and 80 um
+     - See C1 and R5. The port sections turn Q1's port junctions into low-pass sections.
+   * - 45 degree bit: sixteen equal units of 2.7 um (10.9 fF), thirteen main, one of weight 1 and two of weight 2
+     - The units draw as one interleaved 4 by 4 array, and a code moves the step by about 1.5 degrees (C3).
+   * - Levels of the drawn cores: wire loads taken from the extraction, under a parameter that is 0 wherever the extracted core is simulated
+     - The schematic run of the band rows keeps the wiring of the drawn core (C2).
+
+A reviewer who got only the specification, the plan and a description of these changes worked cases against them. The first bridged-T values that the review saw were replaced after it (C1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 28 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Run or test, and result
+   * - C1
+     - The bridged-T bits were not sized from the formulas of the specification. Node m carried no capacitor, L2 was 1.46, 2.5 and 4.0 nH against 0.800, 1.667 and 3.367 nH, and C2 was 135, 55 and 41 fF against 187.6, 101.5 and 51.7 fF.
+     - A
+     - The bits were sized again from L1 = Z0 tan(phi/2)/w0, C2 = sin(phi)/(w0 Z0) with the off capacitance absorbed, C3 = 2 L1/Z0^2 and L2 = 1/(w0^2 C3), with L1 and C2 raised for Q1's on-resistance where R5 needs it.
+     - @@C1
+   * - C2
+     - Once the 90 degree core was extracted, its level lost its estimated wire loads, so the band rows recorded on the schematic were taken without the core's wiring.
+     - B
+     - The wire loads of each drawn core's level are taken from its extraction, under a parameter that the chain sets to 0 where the extracted core is simulated and to 1 for ``make band-schematic``.
+     - @@C2
+   * - C3
+     - The 45 degree trim spanned only 2.8 degrees over its four codes, which left little room beyond the four corners.
+     - C
+     - Units of 10.9 fF, about 1.5 degrees a code.
+     - @@C3
+   * - C4
+     - The budget table of the plan and the per-bit figures of the build disagree.
+     - C
+     - None in the circuit. doc/failures.rst lists each missed budget with its figure.
+     - @@C4
+   * - C5
+     - The stretch row for the rms phase error from 9 to 15 GHz after trim is out of reach, near 24 degrees rms at 15 GHz by the reviewer's estimate.
+     - C
+     - None for sign-off. The row is to be printed as measured by the model.
+     - Not run yet (pending: model).
+   * - C6
+     - Two-finger devices in the schematic give more loss than the extraction of the same switch, so the schematic is pessimistic on loss.
+     - C
+     - None. The chain rows run on the extracted 90 and 45 degree cores, and the other bits keep the pessimistic schematic.
+     - @@C6
+   * - C7
+     - The stub described as 57.9 degrees and 256 fF did not solve the broadband condition at 32.5 ohm.
+     - C
+     - The stub is three sections of 19.23 degrees (57.69 degrees), the solution of the condition at Zp = 32.5 ohm, with C = 258 fF. The ideal curve of the bit90 bench is taken at the stub's own impedance.
+     - tests/band.test ideal-3.
 
 Crossings
 ---------

@@ -1,10 +1,15 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from ngspice runs of the schematic at the corner named.
+Each entry gives what failed, its cause and the fix. Figures come from ngspice runs of the schematic at the corner named, unless an entry names an extraction.
+
+First cut on the default MOS model
+----------------------------------
+
+The entries of this section were met while the core switches still used the kit's default MOS model. The values they end with were changed again when the switches moved to the RF model (next section), and the present values are in the netlists.
 
 90 degree bit
--------------
+~~~~~~~~~~~~~
 
 Port match without port sections
    The first cut returned 10 dB in the reference state and 15 dB in the delayed state at tt, and the step ran from 101 to 117 degrees over 9 to 15 GHz. About 110 fF of switch capacitance sits at each SPDT common node. A 310 pH series inductor at each port now forms a low-pass section with that capacitance.
@@ -25,7 +30,7 @@ Port inductor against corners
    300 pH left ss_hot at 23.9 dB after trim, while 330 and 340 pH left ff_cold at 24.8 and 23.6 dB at code 3. The inductor offsets the on-resistance, which differs between the corners, so 310 pH balances the two (24.8 and 24.1 dB after trim).
 
 180 degree bit
---------------
+~~~~~~~~~~~~~~
 
 Switch pins out of order
    The first netlist gave S21 near -55 dB and S11 near 0 dB in both states. The switches were written with their pins as d s g b, while sg13_lv_nmos takes d g s b. The pin order was corrected.
@@ -37,7 +42,7 @@ Match tuned at tt alone
    A first 80 um cut reached 25.6 dB at tt but only 18.1 dB in the delayed state at ff_cold, and S11 differed from S22. The values were tuned at tt alone, and both series switches had their drain on the same side. The output switches are now mirrored and the passives are tuned to the worst corner at its nearest code.
 
 Bridged-T bits
---------------
+~~~~~~~~~~~~~~
 
 45 degree bit at the starting values
    With Q1 at 80 um, C3 near 220 fF and L2 at 0.76 nH, the reference state returned 21.4 dB and the two states differed by 0.45 dB. Q1's series resistance and port junctions caused both. L2 is now set below resonance so that the arm cancels the junctions, with a wider Q1 and a smaller C3, and the bit returns better than 28 dB at tt.
@@ -54,13 +59,38 @@ Match tuned at the default code only
 Finger width
    Rounding the finger count to the nearest integer gave the 12 um Q3 of the 22.5 degree bit two 6 um fingers, wider than the 5 um used everywhere else. The count now rounds up (three 4 um fingers).
 
-Open budgets
-------------
+Switches on the RF model
+------------------------
 
-These per-bit budgets of the plan are missed in the first cut. The specification's rows for the chain are met, as the README shows.
+RF model with the first cut's values
+   With rfmode=1 on every core switch and no other change, ``signoff run`` failed the output return loss (8.0 dB at ff_cold) and the 90 degree band (76.5 degrees at ss_cold), and the loss after trim reached 13.0 dB at ss_hot. In the RF model an off switch's junctions reach the body through the device's bulk resistance, so an off switch costs loss and couples more than in the default model. Every bit was re-centred on the RF model at every corner.
 
-* The states of the 22.5 and 11.25 degree bits differ in loss by 0.54 and 0.48 dB at tt, against 0.3 and 0.2 dB. The reference state loses 0.6 to 0.8 dB through Q1 shunted by only 13 to 23 ohm, and the delayed state about 0.2 dB. The chain's rms amplitude error is 0.39 dB against 1.5 dB.
-* The per-bit return loss of 23 dB is missed at some corners and codes (R4 in the design review).
+One multi-finger device for each switch
+   The kit's RF model puts one bulk resistance of 0.002/(finger width in m) ohm behind all the junctions of a device, whatever its finger count, while Magic extracts one device per finger and each gets a bulk network of its own. At 12 GHz at tt, a 150 um switch that is off shows 48 fF in series and 6 fF to ground at each side as one 30-finger device, about 20 fF and 40 fF as extracted, and 32 fF and 40 fF as 15 parallel two-finger devices. A bit tuned on single multi-finger devices lost 10 to 20 dB of return loss when simulated finger by finger. Every core switch is now written as parallel devices of at most two fingers, and the netlist check fails any core nMOS with more fingers or without rfmode=1.
+
+Corner spread of the 90 degree bit with the stub at Z0
+   With the stub sized from the broadband condition at Zp = Z0, the 12 GHz step spread from 87.7 (ss_hot) to 91.7 degrees (ff_cold). The capacitor's corner moved only the reference path. The condition is now taken at Zp = 32.5 ohm (57.69 degrees, 258 fF), so that switch junctions and wiring supply most of the capacitance at r and track the junctions at the line ends.
+
+Bridged-T bits without an arm capacitor
+   The first re-centring on the RF model left node m without a capacitor and set L2 at 1.46, 2.5 and 4.0 nH, well above 1/(w0^2 C3), so that the arm stayed inductive and cancelled Q1's port junctions. The chain met its rows, but the cells no longer followed the formulas of the specification, and the two states of each bit differed in loss by 0.53 to 0.63 dB at tt. The bits are now sized from the formulas: a cmim arm capacitor on m makes C3 = 2 L1/Z0^2 with Q3's off capacitance, L2 = 1/(w0^2 C3) opens the arm at 12 GHz, C2 absorbs the off capacitance of Q2 and the trim, and port sections of 85 to 105 pH turn Q1's port junctions into low-pass sections.
+
+11.25 degree bit at its formula values
+   With L1 = 65.3 pH and C2 = 51.7 fF the cell stepped only 9.2 degrees at tt. Q1's on-resistance is comparable with 2 w0 L1 (9.9 ohm), so the reference state lags by about 2 degrees. L1 and C2 are now 17 and 16 percent above the formula values, which keeps the delayed T near 50 ohm.
+
+Trim span of the 45 degree bit
+   Units of 8 fF moved the step by 0.94 degree a code at tt and spanned 2.8 degrees over the four codes. At ff_cold the last code reached only 45.68 degrees, so a corner slightly further out would have left the range. The sixteen units are now 2.7 um (10.9 fF), about 1.5 degrees a code.
+
+Compression bench
+~~~~~~~~~~~~~~~~~
+
+Slow settling of the gate networks
+   A window read 1.5 ns after a level step still lost 0.01 dB a period at 16 dBm, and over 30 ns the input P1dB moved from 10.78 to 10.61 dBm. The gate networks and the off delay line settle with a time constant near 2 ns. Each level is now held 6 ns, and a level counts only once its last two 1 ns windows agree within 0.01 dB. The bench fails otherwise.
+
+Integration at the top level
+   At 18 dBm the transient stopped on a timestep too small with trap integration. Gear at reltol 1e-4 ran through but took three times the CPU time for 0.003 dB. The sweep now ends at 15 dBm, about 4 dB above the compression point, with trap at reltol 1e-3.
+
+Run time with two-finger devices
+   With the switches split into two-finger devices the chain simulates at about 20 s of CPU a nanosecond, so a 30 ns sweep took about 10 CPU minutes. The levels now step -10, 9, 12 and 15 dBm over 21 ns.
 
 Drawn cores
 -----------
@@ -88,5 +118,17 @@ Gate bar of a one-finger switch
 TopMetal1 beside the capacitor units
    KLayout reported MIM.e (TopMetal1 at least 0.6 um from a MIM) on both sides of the t tab, which left the bottom row of the array between two units 1.75 um apart. The bottom TopMetal1 row now reaches 0.68 um below the units, and the tab leaves the row there.
 
-Step of the drawn 45 degree core
-   With its wire loads dropped from the level, the extracted core raised the step at code 1 from 44.67 degrees (schematic with wire loads) to 45.85 degrees at tt, and every corner wanted code 0 or 1. The extraction puts 15.3 fF between in and out along the fingers of Q1, 12.3 fF between t and m (the fingers of Q2 and the t ring of TopMetal1 over the shared bottom plate) and 14.9 fF from m to vss. L1 is now 260 pH instead of 270.4 pH, which gives 44.76 degrees at code 1 at tt and leaves every corner within 0.54 degree of 45 at its nearest code.
+Step of the first drawn 45 degree core
+   In the first drawing of the 45 degree core, before the bridged-T bits were sized from their formulas, and with its wire loads dropped from the level, the extracted core raised the step at code 1 from 44.67 degrees (schematic with wire loads) to 45.85 degrees at tt, and every corner wanted code 0 or 1. The extraction puts 15.3 fF between in and out along the fingers of Q1, 12.3 fF between t and m (the fingers of Q2 and the t ring of TopMetal1 over the shared bottom plate) and 14.9 fF from m to vss. L1 is now 260 pH instead of 270.4 pH, which gives 44.76 degrees at code 1 at tt and leaves every corner within 0.54 degree of 45 at its nearest code.
+
+Metal5 between the array and the arm capacitor
+   KLayout reported M5.f (0.6 um space where one line is wider than 5 um over a parallel run of more than 10 um) between the array's bottom plate on m and the arm capacitor's plate on vss, which were 0.21 um apart. The arm capacitor column now sits 0.39 um further out, so the two plates are 0.6 um apart.
+
+Strap joins of the 4.5 um bypass fingers
+   KLayout reported M3.b at the in and out spines between the two halves of Q1 in the redrawn 45 degree core. The joins were placed for 5 um fingers, whose spines reach 0.25 um further than those of 4.5 um fingers, and left notches. The straps procedure now sets its bar height from the finger width, which leaves the 90 degree core's GDS unchanged (KLayout LayoutDiff), and the joins cover the whole gap between the halves.
+
+Wire loads of the redrawn 45 degree core
+   With the estimated loads (7.5 fF on m and 3 fF on in, out and t), the schematic's step was 0.6 to 0.8 degree above the extraction's at every code at tt (45.52 against 44.94 degrees at code 1). The extraction puts 40 fF from m to vss, mostly between drain and source along the 32 fingers of Q3, 17 fF between in and out and 11.2 fF between t and m. The level now carries these loads, and the schematic tracks the extraction within 0.11 degree at tt and 0.28 degree at any corner.
+
+Arm inductor against the extracted load on m
+   An L2 of 0.7 nH, resonant with C3 and the extra 32 fF on m, raised the reference return loss of the extracted 45 degree bit from 27.2 to 37.0 dB at tt and from 22.8 to 30.4 dB at ss_hot, but also raised the step by 3.3 degrees. Bringing the step back with an L1 of 252 pH dropped the delayed return loss at ss_hot from 24.5 to 21.8 dB. L2 therefore stays at 0.8 nH and L1 at 274.7 pH, which keep code 1 at 44.94 degrees at tt on the extracted core.

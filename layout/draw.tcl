@@ -54,14 +54,15 @@ proc pin {name layer x y} {
 proc straps {x y w nf left_even spine} {
     set reach [expr {0.255 * $nf + 0.15}]
     set bars [expr {$w >= 10 ? 4 : 2}]
-    set top [expr {$y + ($bars * 2.2 + ($bars - 1) * 0.3) / 2.0}]
+    set height [expr {($w - 0.3 * $bars) / $bars}]
+    set top [expr {$y + ($w - 0.3) / 2.0}]
     set left [expr {$x - $reach - 0.35}]
     set right [expr {$x + $reach + 0.35}]
     rect metal3 [expr {$left - $spine}] [expr {2 * $y - $top}] $left $top
     rect metal3 $right [expr {2 * $y - $top}] [expr {$right + $spine}] $top
     for {set bar 0} {$bar < $bars} {incr bar} {
-        set y2 [expr {$top - $bar * 2.5}]
-        set y1 [expr {$y2 - 2.2}]
+        set y2 [expr {$top - $bar * ($height + 0.3)}]
+        set y1 [expr {$y2 - $height}]
         set side [expr {$bar % 2}]
         if {$side == 0} {
             rect metal3 $left $y1 [expr {$x + $reach}] $y2

@@ -12,9 +12,12 @@ xl1in core_in t inductor l=274.7p  ; z0 tan(phi/2)/w0
 xl1out t core_out inductor l=274.7p
 xl2 m vss inductor l=0.8n  ; 1/(w0^2 c3), so the arm is open at 12 GHz in the reference state
 
-* estimated wire loads
-cwin core_in vss {wire*3f}
-cwout core_out vss {wire*3f}
-cwt t vss {wire*3f}
-cwm m vss {wire*7.5f}  ; with 2 % of the sixteen unit bottom plates and the feed of the arm capacitor
+* wire loads of the drawn core, taken from its extraction
+* the benches set wire=0 where the extracted core itself is simulated
+cwire_m m vss {wire*40f}  ; mostly drain to source along the fingers of q3
+cwire_q1 core_in core_out {wire*17f}
+cwire_arm t m {wire*11.2f}
+cwire_t t vss {wire*4.2f}
+cwire_in core_in vss {wire*2.8f}
+cwire_out core_out vss {wire*2.3f}
 .ends

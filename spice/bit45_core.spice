@@ -67,7 +67,9 @@ xct1_1 unit1 m cap_cmim w=2.7u l=2.7u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
 
 * arm capacitor
-* with the off capacitance of q3 and the junctions and wiring on t and m it makes c3 = 2 l1/z0^2 (219.7 fF)
+* with the off capacitance of q3 and the estimated wiring it makes c3 = 2 l1/z0^2 (219.7 fF). the drawn core
+* puts about 32 fF more on m, and l2 stays at 0.8 nH because tuning it to that raised the step by 3.3 degrees
+* and cost the delayed match at ss_hot
 xc3_0 m vss cap_cmim w=4.0u l=4.0u  ; 24 fF
 xc3_1 m vss cap_cmim w=4.0u l=4.0u
 xc3_2 m vss cap_cmim w=4.0u l=4.0u
