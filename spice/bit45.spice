@@ -3,9 +3,10 @@ xcore core_in core_out t m c cb trim_1 trim_0 vss bit45_core
 xdriver phase c cb vdd vss driver
 
 * port sections
-* q1 and its wiring put about 34 fF on core_in and on core_out, and each inductor makes a low-pass section of it
-xport_in in core_in inductor l=90p
-xport_out core_out out inductor l=90p
+* 130 pH, above the 85 pH that makes a 50 ohm section of q1's 34 fF, because it holds down the 90 degree
+* step at 15 GHz in the chain and lifts the extracted bit's worst return loss from 22.8 to 25.6 dB
+xport_in in core_in inductor l=130p
+xport_out core_out out inductor l=130p
 
 * t section and shunt arm
 xl1in core_in t inductor l=274.7p  ; z0 tan(phi/2)/w0
