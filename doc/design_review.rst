@@ -26,7 +26,7 @@ Review of the plan
      - The extracted-core row for the 90 degree bit would be judged on the schematic.
      - A
      - bit90_core and bit45_core are drawn (layout/bit90_core.tcl, layout/bit45_core.tcl) and carry their layout keys with parasitics "c" in signoff/nisku.toml, so every chain row runs on the extracted cores.
-     - ``signoff run``: the report lists no "simulated from the SPICE netlist" note for the two cores. @@R2
+     - ``signoff run``: the report lists no "simulated from the SPICE netlist" note for the two cores, while bit180_core, bit22_core, bit11_core and the driver are simulated from their netlists.
    * - R3
      - Picking each bit's code separately ignores how errors of one sign add up in the states that set several bits.
      - A
@@ -41,7 +41,7 @@ Review of the plan
      - In the reference state of a bridged-T bit, Q1's on-resistance is shunted by 2 w0 L1, so the reference state lags and the step comes out short.
      - B
      - Each bridged-T bit is sized from its reference state with Q1's on-resistance included. Q1 is 90, 100 and 80 um. L1 is at the formula value for the 45 degree bit and 4 and 17 percent above it for the 22.5 and 11.25 degree bits, with C2 raised with it.
-     - @@R5
+     - ``signoff sim signoff/nisku.toml bits`` at the four corners, 90 and 45 degree cores extracted: step error at tt -0.01, -0.01 and 0.00 degree for the 45, 22.5 and 11.25 degree bits, and -0.26, -0.60 and -1.03 degree at ss_hot, inside the trim range.
    * - R6
      - The 180 degree step sits on the (-180, 180] cut, so an unwrapped comparison picks the wrong code.
      - B
@@ -51,7 +51,7 @@ Review of the plan
      - At ff_cold the 90 degree step runs too close to 100 degrees before trim.
      - B
      - The resonator and the default code centre the band edges of every corner. The stub is now sized from the broadband condition at Zp = 32.5 ohm (see Changes on the RF model).
-     - @@R7
+     - ``signoff run``: least 84.92 degrees (ff_cold), greatest 95.38 degrees (ff_cold), over all 16 states of the other bits from 9 to 15 GHz, which leaves 4.9 and 4.6 degrees to the limits.
    * - R8
      - The trim rule was written on the capacitor's spread, not on the step's.
      - C
@@ -136,17 +136,17 @@ The first transistor cut changed element values and added port sections to the 9
      - With a 42 degree stub the left side of the broadband condition is 2.75, not pi, so the 90 degree bit is no longer sized from the condition alone. No choice of Zp keeps the condition and flattens the slope that the port sections add. No bench measured how closely the bit reproduces the ideal curve.
      - B
      - The stub is now sized from the condition itself, taken at Zp = 32.5 ohm (57.69 degrees, C = 258 fF), and the capacitance at r is made up of junctions, wiring and cmim units to that value. The bit90 bench prints ideal_dev_max_deg, the largest distance of the step from the ideal curve of the line equations at the stub's own impedance, over 9 to 15 GHz and all 16 states of the other bits.
-     - tests/band.test ideal-1 to ideal-3 and ideal-deviation-empty. @@F1 No limit is set on it. The model is to plot the curve beside the lumped ladders and the transistor bit.
+     - tests/band.test ideal-1 to ideal-3 and ideal-deviation-empty. ``signoff run``: ideal_dev_max_deg is 3.62 (ss_cold) to 6.92 degrees (ff_cold). No limit is set on it. The model is to plot the curve beside the lumped ladders and the transistor bit.
    * - F2
      - The delay line was described as a 50 ohm quarter wave once the switch junctions load it, while its match also depends on the port sections.
      - C
      - The line is six sections of 51 ohm and 74.4 degrees in all, and the junctions at its ends make up the rest of the quarter wave. The capacitance at the line ends now comes from the extracted core.
-     - @@F2
+     - ``signoff sim signoff/nisku.toml bits`` on the extracted core: the delayed state of the 90 degree bit returns 23.9 dB at tt and 23.5 dB at worst (ss_hot).
    * - F3
      - The per-bit budget table of the plan no longer holds: the states of the 22.5 and 11.25 degree bits differ by 0.53 and 0.48 dB, and some bits return less than 23 dB at some corners and codes.
      - C
      - None in the circuit. The missed budgets of the present design are listed in doc/failures.rst.
-     - @@F3
+     - ``signoff sim signoff/nisku.toml bits`` at the four corners. The budgets missed now are under Open budgets in doc/failures.rst.
    * - F4
      - The stretch row for the rms phase error from 9 to 15 GHz after trim is likely missed. By the reviewer's estimate the chain errs 19.7 degrees rms at 15 GHz and 9.0 degrees at 9 GHz at tt with default codes, mostly from the 180 and 45 degree bits (196.9 and 51.2 degrees at 15 GHz).
      - C
@@ -171,17 +171,17 @@ The first cut was reviewed as it landed, with ngspice runs of the whole chain. T
      - Every core switch used the kit's default MOS model, while the RF mode of the same device (rfmode=1) is the one calibrated for RF. With it and no other change, ``signoff run`` failed the output return loss (8.0 dB at ff_cold) and the 90 degree band (76.5 degrees at ss_cold), and the loss after trim rose to 13.0 dB at ss_hot.
      - A
      - Every nMOS in the five cores takes rfmode=1, written as parallel devices of at most two fingers (see Changes on the RF model), and every bit was re-centred at every corner. The drivers keep the default mode. signoff passes rfmode=1 to the extracted devices.
-     - @@R13
+     - ``signoff run``: every binding row met at every corner, with the output return loss at 16.1 dB and the least band step at 84.92 degrees at worst, and the loss after trim at 10.19 dB (ss_hot). tests/netlist.test rf-1 to rf-5 (tests/cases/core_no_rfmode.spice and core_wide_device.spice among them).
    * - R14
      - The 90 degree band rows were measured with bit45 and bit22 around bit90, but the state of the 180 degree bit moves the step by 7 degrees at 15 GHz. In the whole chain the step reached 100.10 degrees at 15 GHz at ss_hot and 102.86 degrees at the ss, bcs, 1.08 V, 85 C crossing.
      - A
      - The bit90 bench runs the whole nisku from 9 to 15 GHz in 50 MHz steps at default codes and takes the step between states s and s+8 for all 16 states of the other bits. The resonator, the port sections and the 180 degree bit's high-pass match were chosen from those extremes, with at least 3 degrees to each limit.
-     - @@R14
+     - ``signoff run``: 84.92 to 95.38 degrees over the four corners on the extracted cores. ``make band-schematic``: 85.48 to 96.52 degrees on the schematic cores, 3.5 degrees from 100. ``make crossings``: 85.40 to 96.27 degrees.
    * - R15
      - The P1dB transient was read before the gate networks settle, and the input P1dB moved from 10.78 to 10.61 dBm over 30 ns.
      - C
      - The bench holds each level 6 ns and reads a level only once its last two 1 ns windows agree within 0.01 dB, and fails otherwise.
-     - @@R15
+     - ``signoff run``: the last two windows agree within 0.0078 dB at worst, and the input P1dB is 10.64 dBm at tt. The bench takes about 5 minutes on one thread.
 
 Changes on the RF model
 -----------------------
@@ -224,22 +224,22 @@ A reviewer who got only the specification, the plan and a description of these c
      - The bridged-T bits were not sized from the formulas of the specification. Node m carried no capacitor, L2 was 1.46, 2.5 and 4.0 nH against 0.800, 1.667 and 3.367 nH, and C2 was 135, 55 and 41 fF against 187.6, 101.5 and 51.7 fF.
      - A
      - The bits were sized again from L1 = Z0 tan(phi/2)/w0, C2 = sin(phi)/(w0 Z0) with the off capacitance absorbed, C3 = 2 L1/Z0^2 and L2 = 1/(w0^2 C3), with L1 and C2 raised for Q1's on-resistance where R5 needs it.
-     - @@C1
+     - ``signoff sim signoff/nisku.toml bits`` at the four corners: every bridged-T bit returns at least 25.6 dB in both states at 12 GHz, and the states differ in loss by 0.41, 0.46 and 0.43 dB at tt, against 0.53, 0.60 and 0.63 dB before. ``signoff run`` meets every binding row with them.
    * - C2
      - Once the 90 degree core was extracted, its level lost its estimated wire loads, so the band rows recorded on the schematic were taken without the core's wiring.
      - B
      - The wire loads of each drawn core's level are taken from its extraction, under a parameter that the chain sets to 0 where the extracted core is simulated and to 1 for ``make band-schematic``.
-     - @@C2
+     - ``make band-schematic``: 85.48 to 96.52 degrees, against 84.92 to 95.38 degrees on the extraction in ``signoff run``. At 12 GHz the cores bench on the schematic with wire loads stays within 0.49 degree (90 degree core) and 0.32 degree (45 degree core) of the extracted cores at every code and corner.
    * - C3
      - The 45 degree trim spanned only 2.8 degrees over its four codes, which left little room beyond the four corners.
      - C
      - Units of 10.9 fF, about 1.5 degrees a code.
-     - @@C3
+     - Trim bench in ``signoff run``: the 45 degree step moves 1.3 to 1.8 degrees a code and spans 4.3 to 4.7 degrees over the four codes, which straddle 45 degrees at every corner.
    * - C4
      - The budget table of the plan and the per-bit figures of the build disagree.
      - C
      - None in the circuit. doc/failures.rst lists each missed budget with its figure.
-     - @@C4
+     - doc/failures.rst, Open budgets.
    * - C5
      - The stretch row for the rms phase error from 9 to 15 GHz after trim is out of reach, near 24 degrees rms at 15 GHz by the reviewer's estimate.
      - C
@@ -249,7 +249,7 @@ A reviewer who got only the specification, the plan and a description of these c
      - Two-finger devices in the schematic give more loss than the extraction of the same switch, so the schematic is pessimistic on loss.
      - C
      - None. The chain rows run on the extracted 90 and 45 degree cores, and the other bits keep the pessimistic schematic.
-     - @@C6
+     - ``signoff run`` judges every chain row on the extracted 90 and 45 degree cores. In the ``bits`` bench at tt the 90 degree reference state loses 2.14 dB on the extraction against 2.54 dB on the schematic with wire loads.
    * - C7
      - The stub described as 57.9 degrees and 256 fF did not solve the broadband condition at 32.5 ohm.
      - C
@@ -259,7 +259,7 @@ A reviewer who got only the specification, the plan and a description of these c
 Crossings
 ---------
 
-``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings that the specification's ranges allow. Every row holds at each of them. The smallest margin is the 90 degree band at ss with bcs passives, 1.6 degrees below 100.
+``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings of process, passives, supply and temperature that the specification's ranges allow, with the 90 and 45 degree cores extracted and the core switches on the RF model. Every row holds at each of them. The smallest margin is the 90 degree band at ff with bcs passives, 1.08 V and 85 C, 3.7 degrees below 100.
 
 .. list-table::
    :header-rows: 1
@@ -272,39 +272,39 @@ Crossings
      - Insertion loss
      - Return loss in, out
    * - ff, bcs, 1.08 V, 85 C
-     - 89.32
-     - 91.22 to 96.48
-     - 0.95
-     - 0.48
-     - 7.33
-     - 19.8, 22.9
+     - 90.05
+     - 88.89 to 96.27
+     - 0.59
+     - 0.30
+     - 9.52
+     - 20.0, 17.6
    * - ss, bcs, 1.08 V, 85 C
-     - 90.32
-     - 91.29 to 98.43
-     - 0.97
-     - 0.45
-     - 7.76
-     - 17.3, 20.6
+     - 89.30
+     - 89.47 to 96.20
+     - 0.96
+     - 0.40
+     - 10.41
+     - 16.3, 16.1
    * - ss, bcs, 1.08 V, -40 C
-     - 90.60
-     - 91.45 to 97.50
-     - 0.71
-     - 0.41
-     - 6.79
-     - 18.8, 23.9
+     - 89.62
+     - 88.15 to 95.78
+     - 0.52
+     - 0.26
+     - 9.03
+     - 19.6, 18.0
    * - ff, wcs, 1.32 V, -40 C
-     - 90.32
-     - 86.96 to 92.24
-     - 0.91
-     - 0.39
-     - 5.36
-     - 19.5, 17.7
+     - 90.54
+     - 85.40 to 94.82
+     - 1.33
+     - 0.63
+     - 7.38
+     - 19.8, 19.2
    * - ff, wcs, 1.08 V, 85 C
-     - 90.07
-     - 86.50 to 92.64
-     - 0.92
-     - 0.48
-     - 7.00
-     - 22.2, 20.1
+     - 89.33
+     - 88.00 to 94.77
+     - 1.04
+     - 0.46
+     - 9.39
+     - 19.2, 18.5
 
 Angles are in degrees and losses in dB.

@@ -132,3 +132,38 @@ Wire loads of the redrawn 45 degree core
 
 Arm inductor against the extracted load on m
    An L2 of 0.7 nH, resonant with C3 and the extra 32 fF on m, raised the reference return loss of the extracted 45 degree bit from 27.2 to 37.0 dB at tt and from 22.8 to 30.4 dB at ss_hot, but also raised the step by 3.3 degrees. Bringing the step back with an L1 of 252 pH dropped the delayed return loss at ss_hot from 24.5 to 21.8 dB. L2 therefore stays at 0.8 nH and L1 at 274.7 pH, which keep code 1 at 44.94 degrees at tt on the extracted core.
+
+Open budgets
+------------
+
+These per-bit budgets of the plan are missed by the present design. The specification's rows for the chain are met, as the README shows. Figures come from ``signoff sim signoff/nisku.toml bits`` at 12 GHz at the default codes, with the 90 and 45 degree cores extracted and the other bits on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Budget
+     - Figure
+   * - 180
+     - loss 2.6 dB at tt, 3.3 dB at worst
+     - 2.86 and 2.97 dB (reference, delayed) at tt, 3.85 dB at ss_hot
+   * - 180
+     - return loss 23 dB
+     - 21.2 dB in the delayed state at ff_cold
+   * - 90
+     - return loss 23 dB
+     - 21.1 dB in the reference state at ss_hot
+   * - 45
+     - loss difference 0.3 dB
+     - 0.41 dB at tt, 0.49 dB at ss_hot
+   * - 22.5
+     - loss 1.1 dB at tt, difference 0.3 dB
+     - 1.15 dB, 0.46 dB at tt
+   * - 11.25
+     - loss 0.9 dB at tt, difference 0.2 dB
+     - 0.98 dB, 0.43 dB at tt
+   * - chain
+     - loss 8.2 dB at tt
+     - 8.48 dB, worst state after trim
+
+In each bridged-T bit the reference state loses more than the delayed state, because the bypass current flows through Q1's on-resistance (about 6 to 8 ohm) while the delayed T has only inductor and capacitor losses and Q3 in the arm. The 180 degree bit loses two series on-resistances and the loss of its inductors at a Q of 15. Its trim range also ends at 179.58 degrees at ff_cold (code 3), so at that corner the nominal lies 0.42 degree beyond the last code.

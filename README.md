@@ -14,24 +14,42 @@ The 90 degree bit is a shunt parallel resonator (a shorted stub with a capacitor
 
 ## Results
 
-All figures come from `signoff run signoff/nisku.toml` on the schematic (transistors, kit devices, estimated wire loads, lumped lines and inductors with a Q of 15). Figures are at 12 GHz unless a band is named. No core is drawn yet, so no figure comes from an extracted layout.
+The figures below come from `signoff run signoff/nisku.toml` as `make test` runs it. The 90 and 45 degree cores are drawn (layout/bit90_core.tcl, layout/bit45_core.tcl) and simulated from their Magic extraction with wire capacitance. The other bits and the drivers are simulated from their schematics. Every core switch uses the kit's RF model (rfmode=1), and lines and inductors are lumped models with a Q of 15. Figures are at 12 GHz unless a band is named.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Worst (corner) | Margin |
+|---|---|---|---|---|---|---|---|
+| 90 degree step after trim (deg) | 85 to 95 | 89.76 | 89.80 | 90.12 | 89.92 | 89.76 (tt) | 4.76 |
+| 90 degree step, least from 9 to 15 GHz, default codes (deg) | at least 80 | 87.22 | 88.00 | 88.24 | 84.92 | 84.92 (ff_cold) | 4.92 |
+| 90 degree step, greatest from 9 to 15 GHz, default codes (deg) | at most 100 | 95.28 | 94.87 | 94.79 | 95.38 | 95.38 (ff_cold) | 4.62 |
+| rms phase error over 32 states after trim (deg) | at most 7 | 0.54 | 0.65 | 0.36 | 0.35 | 0.65 (ss_hot) | 6.35 |
+| worst state phase error after trim (deg) | at most 11.25 | 0.80 | 1.24 | 0.77 | 0.77 | 1.24 (ss_hot) | 10.01 |
+| insertion loss, worst state after trim (dB) | at most 18 | 8.48 | 10.19 | 8.98 | 7.41 | 10.19 (ss_hot) | 7.81 |
+| rms amplitude error over 32 states after trim (dB) | at most 1.5 | 0.41 | 0.40 | 0.41 | 0.37 | 0.41 (tt) | 1.09 |
+| input return loss, worst state after trim (dB) | at least 10 | 21.4 | 16.2 | 20.4 | 20.6 | 16.2 (ss_hot) | 6.2 |
+| output return loss, worst state after trim (dB) | at least 10 | 18.7 | 16.1 | 18.4 | 17.8 | 16.1 (ss_hot) | 6.1 |
+| worst state phase error, default codes (deg) | at most 11.25 | 1.06 | | | | 1.06 (tt) | 10.19 |
+| static supply current (uA) | at most 10 | 0.025 | | | | 0.025 (tt) | 9.975 |
+| input P1dB, reference state (dBm, stretch) | at least 0 | 10.6 | | | | 10.6 (tt) | 10.6 |
+
+Under mismatch at tt, the rms phase error after trim stays between 0.51 and 0.58 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.017 degree over 30 samples. The model rows (agreement with the transistors, rms phase error over the band) are not measured yet. signoff/pending lists them with every other part not built.
+
+The specification names the 90 degree band rows on the schematic. `make band-schematic` runs the same bench with the schematic cores and their wire loads, which are taken from the extraction (spice/bit90.spice, spice/bit45.spice).
+
+| 90 degree step from 9 to 15 GHz, schematic cores (deg) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| 90 degree step after trim (deg) | 85 to 95 | 90.11 | 89.35 | 89.77 | 89.43 |
-| 90 degree step, least from 9 to 15 GHz, default code (deg) | at least 80 | 89.23 | 86.78 | 86.86 | 89.65 |
-| 90 degree step, greatest from 9 to 15 GHz, default code (deg) | at most 100 | 95.40 | 95.06 | 93.88 | 96.25 |
-| rms phase error over 32 states after trim (deg) | at most 7 | 0.11 | 0.44 | 0.55 | 0.52 |
-| worst state phase error after trim (deg) | at most 11.25 | 0.22 | 0.81 | 1.13 | 1.01 |
-| insertion loss, worst state (dB) | at most 18 | 6.13 | 7.43 | 6.52 | 5.52 |
-| rms amplitude error over 32 states (dB) | at most 1.5 | 0.39 | 0.39 | 0.39 | 0.37 |
-| input return loss, worst state (dB) | at least 10 | 22.99 | 18.29 | 22.75 | 21.35 |
-| output return loss, worst state (dB) | at least 10 | 24.55 | 20.54 | 21.93 | 20.89 |
-| worst state phase error, default codes (deg) | at most 11.25 | 0.22 | | | |
-| static supply current (uA) | at most 10 | 0.031 | | | |
-| input P1dB, reference state (dBm, stretch) | at least 0 | 10.8 | | | |
+| least | at least 80 | 87.63 | 89.03 | 88.94 | 85.48 |
+| greatest | at most 100 | 96.48 | 96.04 | 96.06 | 96.52 |
 
-The crossings of process, passives, supply and temperature were run once outside CI (`make crossings`), and every row holds at each of them (doc/design_review.rst). Under mismatch at tt, the rms phase error after trim stays between 0.09 and 0.22 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.081 degree over 30 samples. The model rows (agreement with the transistors, rms phase error over the band) are not measured yet. signoff/pending lists them with every other part not built.
+`signoff run signoff/cores.toml` checks the two drawn cores: KLayout DRC with the kit's deck, Magic and Netgen LVS, extraction, and each core alone between 50 ohm ports at the code nearest its nominal step. It also plants a layout fault (a trim unit of the 90 degree core shorted onto the other plate bus) and requires LVS to refuse it.
+
+| Core step at 12 GHz, nearest code (deg) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 90 degree core, extracted | 85 to 95 | 89.81 | 90.24 | 90.34 | 89.71 |
+| 90 degree core, schematic with wire loads | | 89.91 | 90.59 | 90.65 | 89.55 |
+| 45 degree core, extracted | 40 to 50 | 44.99 | 44.74 | 45.57 | 44.66 |
+| 45 degree core, schematic with wire loads | | 44.79 | 44.75 | 45.44 | 44.34 |
+
+The crossings of process, passives, supply and temperature were run once outside CI (`make crossings`), and every row holds at each of them (doc/design_review.rst).
 
 ## Default trim codes
 
@@ -39,11 +57,13 @@ Each bit's default code is fixed by the design in spice/default_codes.spice. The
 
 | Bit | Default code | Step per code at tt (deg) | Codes picked by the trim bench (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|---|---|
-| 180 | 1 | 1.0 | 1, 0, 0, 3 |
-| 90 | 1 | 1.7 | 1, 0, 0, 3 |
-| 45 | 1 | 1.2 | 1, 1, 0, 1 |
-| 22.5 | 1 | 0.75 | 1, 2, 1, 1 |
-| 11.25 | 1 | 0.7 | 1, 3, 2, 0 |
+| 180 | 1 | 1.5 | 2, 0, 0, 3 |
+| 90 | 2 | -1.0 | 2, 1, 1, 3 |
+| 45 | 1 | 1.6 | 1, 1, 1, 1 |
+| 22.5 | 1 | 0.8 | 1, 2, 1, 1 |
+| 11.25 | 1 | 1.1 | 1, 3, 1, 1 |
+
+A higher code adds capacitance, which lengthens the step of every bit except the 90 degree bit, whose trim sits on the resonator and shortens it.
 
 Under mismatch, the search run and the final run of the trim bench must see one die. Both runs simulate the same netlist under the same seed, and the final run repeats state 0 at the default codes. The bench fails unless that S21 equals the search run's to 1e-9.
 
@@ -55,12 +75,13 @@ Under mismatch, the search run and the final run of the trim bench must see one 
 | benches/ | plain ngspice decks: chain, bit90, idd, p1db, and the bits and bridge diagnostics |
 | tcl/ | the nisku Tcl package (figures, S-parameter files, trim search, band steps, compression) and the scripts that the benches call |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| signoff/ | the signoff configurations (nisku.toml for the chain, cores.toml for the drawn cores), the locked limits and the pending list |
+| layout/ | the Magic scripts of the drawn 90 and 45 degree cores, with their shared drawing procedures, the rhigh layer fix-up and the picture script |
+| doc/ | the design review table, the design failures and the pictures of the drawn cores |
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT, tclsh 8.6 with tcltest and tcllib, GNU make, and `signoff`. `signoff` is the project's sign-off command: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT, tclsh 8.6 with tcltest and tcllib, GNU make, Magic with the kit's magicrc, a Python with the klayout module ($PYTHON_EXE), and `signoff`. `signoff` is the project's sign-off command: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -69,6 +90,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make sim` | the chain's 32 states at tt with default codes, printed as a table |
 | `make bits` | each bit alone at 12 GHz at tt and ss_hot, both states |
 | `make bit90-corners` | the 90 degree band bench at the four corners |
+| `make band-schematic` | the 90 degree band bench at the four corners on the schematic cores with their wire loads, outside CI |
 | `make bridge` | the 90 degree bit's delayed state from 9 to 18 GHz against its off resonator path, at tt and ff_cold |
 | `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
 | `make layout`, `make layout-png` | the GDS of the drawn 90 and 45 degree cores in build/gds/ from layout/bit90_core.tcl and layout/bit45_core.tcl, and their pictures doc/bit90_core.png and doc/bit45_core.png |
