@@ -175,7 +175,7 @@ The first cut was reviewed as it landed, with ngspice runs of the whole chain. T
    * - R14
      - The 90 degree band rows were measured with bit45 and bit22 around bit90, but the state of the 180 degree bit moves the step by 7 degrees at 15 GHz. In the whole chain the step reached 100.10 degrees at 15 GHz at ss_hot and 102.86 degrees at the ss, bcs, 1.08 V, 85 C crossing.
      - A
-     - The bit90 bench runs the whole nisku from 9 to 15 GHz in 50 MHz steps at default codes and takes the step between states s and s+8 for all 16 states of the other bits. The resonator, the port sections and the 180 degree bit's high-pass match were chosen from those extremes, with at least 3 degrees to each limit.
+     - The bit90 bench runs the whole nisku from 9 to 15 GHz in 50 MHz steps at default codes and takes the step between states s and s+8 for all 16 states of the other bits. The resonator, the port sections, the 180 degree bit's high-pass match and the 45 degree bit's port sections (130 pH) were chosen from those extremes, with at least 3 degrees to each limit on the extraction and on the schematic.
      - ``signoff run``: 84.92 to 95.38 degrees over the four corners on the extracted cores. ``make band-schematic``: 85.48 to 96.52 degrees on the schematic cores, 3.5 degrees from 100. ``make crossings``: 85.40 to 96.27 degrees.
    * - R15
      - The P1dB transient was read before the gate networks settle, and the input P1dB moved from 10.78 to 10.61 dBm over 30 ns.
