@@ -4,6 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORES := bit90_core bit45_core
 
 .PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png
 
@@ -48,7 +49,7 @@ test: layout unit netlist
 clean:
 	rm -rf build
 
-layout: build/gds/bit90_core.gds build/gds/bit45_core.gds
+layout: $(CORES:%=build/gds/%.gds)
 
 # load would pick up stale .mag files of the cells, so every build starts from an empty folder
 build/gds/%_core.gds: layout/%_core.tcl layout/draw.tcl layout/rhigh_layers.py
@@ -57,9 +58,10 @@ build/gds/%_core.gds: layout/%_core.tcl layout/draw.tcl layout/rhigh_layers.py
 	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*_core.tcl > magic.log 2>&1
 	$(PYTHON_EXE) layout/rhigh_layers.py build/magic/$*/$*_core.gds $@
 
-layout-png: build/gds/bit90_core.gds build/gds/bit45_core.gds
-	$(PYTHON_EXE) layout/png.py build/gds/bit90_core.gds doc/bit90_core.png
-	$(PYTHON_EXE) layout/png.py build/gds/bit45_core.gds doc/bit45_core.png
+layout-png: layout
+	for core in $(CORES); do \
+	    $(PYTHON_EXE) layout/png.py build/gds/$$core.gds doc/$$core.png || exit 1; \
+	done
 
 # delayed state of the 90 degree bit against its off resonator path
 bridge:
