@@ -1,4 +1,4 @@
-nisku bit90 in the whole chain, 9 to 15 GHz, default trim codes
+nisku whole chain, 32 states from 9 to 15 GHz
 .include benches/chain_pins.spice
 
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

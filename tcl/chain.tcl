@@ -66,3 +66,75 @@ proc nisku::chain::read_states_one {directory prefix state} {
     variable frequency
     nisku::sparams::at_frequency [nisku::sparams::read_file [state_file $directory $prefix $state]] $frequency
 }
+
+# 32 sweeps, one a state, that share one frequency grid
+proc nisku::chain::read_sweeps {directory prefix} {
+    set sweeps {}
+    for {set state 0} {$state < 32} {incr state} {
+        lappend sweeps [nisku::sparams::read_file [state_file $directory $prefix $state]]
+    }
+    return $sweeps
+}
+
+# chain figures at every frequency of the sweeps, as a list of frequency and figures
+proc nisku::chain::band {sweeps} {
+    if {[llength $sweeps] != 32} {
+        error "expected 32 state sweeps, got [llength $sweeps]"
+    }
+    set points [llength [lindex $sweeps 0]]
+    set band {}
+    for {set index 0} {$index < $points} {incr index} {
+        set rows {}
+        set frequency [dict get [lindex $sweeps 0 $index] frequency]
+        set state 0
+        foreach sweep $sweeps {
+            if {[llength $sweep] != $points} {
+                error "state $state has [llength $sweep] frequencies, state 0 has $points"
+            }
+            set row [lindex $sweep $index]
+            if {abs([dict get $row frequency] - $frequency) > 1e-6 * $frequency} {
+                error "state $state is at [dict get $row frequency] Hz where state 0 is at $frequency Hz"
+            }
+            lappend rows $row
+            incr state
+        }
+        lappend band $frequency [summary $rows]
+    }
+    return $band
+}
+
+# worst of each figure over the band, with the frequency of the worst rms phase error
+proc nisku::chain::band_worst {band} {
+    if {[llength $band] == 0} {
+        error "no frequencies in the band"
+    }
+    set worst {}
+    foreach {frequency figures} $band {
+        if {![dict exists $worst rms_phase_deg] || [dict get $figures rms_phase_deg] > [dict get $worst rms_phase_deg]} {
+            dict set worst rms_phase_deg [dict get $figures rms_phase_deg]
+            dict set worst rms_phase_frequency $frequency
+        }
+        foreach name {worst_state_err_deg il_max_db rms_amp_db} {
+            if {![dict exists $worst $name] || [dict get $figures $name] > [dict get $worst $name]} {
+                dict set worst $name [dict get $figures $name]
+            }
+        }
+        foreach name {rl_in_min_db rl_out_min_db} {
+            if {![dict exists $worst $name] || [dict get $figures $name] < [dict get $worst $name]} {
+                dict set worst $name [dict get $figures $name]
+            }
+        }
+    }
+    return $worst
+}
+
+# relative phase of each state, unwrapped onto its nominal, for plots
+proc nisku::chain::relative_phases {figures} {
+    set phases {}
+    set state 0
+    foreach error [dict get $figures errors] {
+        lappend phases [expr {11.25 * $state + $error}]
+        incr state
+    }
+    return $phases
+}

@@ -4,6 +4,7 @@ package ifneeded nisku 1.0 [list apply {{dir} {
     source [file join $dir sparams.tcl]
     source [file join $dir trim.tcl]
     source [file join $dir chain.tcl]
+    source [file join $dir bench.tcl]
     source [file join $dir band.tcl]
     source [file join $dir model.tcl]
     source [file join $dir touchstone.tcl]

@@ -2,46 +2,10 @@ lappend auto_path [file join [file dirname [file normalize [info script]]]]
 package require nisku
 
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-}
+nisku::bench::require_environment
 set directory $::env(SIGNOFF_DIR)
 set bits [nisku::trim::bits]
 set weights {180 16 90 8 45 4 22 2 11 1}
-
-proc default_codes {root} {
-    set text [nisku::files::read_text [file join $root spice default_codes.spice] "default code file"]
-    set codes {}
-    foreach bit [nisku::trim::bits] {
-        if {![regexp "code${bit}=(\[0-3\])\\M" $text -> code]} {
-            error "no default code for bit $bit"
-        }
-        dict set codes $bit $code
-    }
-    return $codes
-}
-
-proc state_commands {state prefix} {
-    set commands {}
-    set name ""
-    foreach {bit weight} {180 16 90 8 45 4 22 2 11 1} {
-        set level [expr {($state & $weight) ? 1 : 0}]
-        lappend commands "alterparam b$bit=$level"
-        append name $level
-    }
-    lappend commands reset run "wrdata ${prefix}_$name.txt s_1_1 s_2_1 s_1_2 s_2_2" destroy
-    return $commands
-}
-
-proc code_commands {codes} {
-    set commands {}
-    dict for {bit code} $codes {
-        lappend commands "alterparam t$bit=$code"
-    }
-    return $commands
-}
 
 # both decks share this netlist word for word, so one seed gives one die
 proc netlist {root} {
@@ -55,51 +19,23 @@ proc netlist {root} {
         ".sp lin 1 12e9 12e9"] "\n"]
 }
 
-proc run_deck {directory name root commands} {
-    set path [file join $directory $name.sp]
-    set handle [open $path w]
-    puts $handle [netlist $root]
-    puts $handle ".control\nset wr_singlescale\nset wr_vecnames"
-    puts $handle [join $commands "\n"]
-    puts $handle ".endc\n.end"
-    close $handle
-    set here [pwd]
-    cd $directory
-    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name.sp, see $name.log: $message"
-    }
-}
-
-proc write_spiceinit {directory root} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set handle [open [file join $directory .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi [file join $osdi $model.osdi]"
-    }
-    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $handle
-}
-
-write_spiceinit $directory $root
-set defaults [default_codes $root]
+nisku::bench::write_spiceinit $directory $root
+set defaults [nisku::bench::default_codes $root]
 
 # search run
 set commands {}
 for {set state 0} {$state < 32} {incr state} {
-    lappend commands {*}[state_commands $state state]
+    lappend commands {*}[nisku::bench::state_commands $state state]
 }
 foreach bit $bits {
     for {set code 0} {$code < 4} {incr code} {
         lappend commands "alterparam t$bit=$code"
-        lappend commands {*}[state_commands 0 code${bit}_${code}_reference]
-        lappend commands {*}[state_commands [dict get $weights $bit] code${bit}_${code}_delayed]
+        lappend commands {*}[nisku::bench::state_commands 0 code${bit}_${code}_reference]
+        lappend commands {*}[nisku::bench::state_commands [dict get $weights $bit] code${bit}_${code}_delayed]
     }
     lappend commands "alterparam t$bit=[dict get $defaults $bit]"
 }
-run_deck $directory search $root $commands
+nisku::bench::run_deck $directory search [netlist $root] $commands
 
 set default_figures [nisku::chain::summary [nisku::chain::read_states $directory state]]
 set steps {}
@@ -119,12 +55,12 @@ set pick [nisku::trim::pick_codes [dict get $default_figures errors] $steps $def
 set chosen [dict get $pick codes]
 
 # final run: state 0 at the default codes again proves the same die, then the chosen codes
-set commands [state_commands 0 repeat]
-lappend commands {*}[code_commands $chosen]
+set commands [nisku::bench::state_commands 0 repeat]
+lappend commands {*}[nisku::bench::code_commands $chosen]
 for {set state 0} {$state < 32} {incr state} {
-    lappend commands {*}[state_commands $state final]
+    lappend commands {*}[nisku::bench::state_commands $state final]
 }
-run_deck $directory final $root $commands
+nisku::bench::run_deck $directory final [netlist $root] $commands
 
 set first [dict get [nisku::chain::read_states_one $directory state 0] s21]
 set again [dict get [nisku::chain::read_states_one $directory repeat 0] s21]

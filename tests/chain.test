@@ -49,4 +49,61 @@ test files-2 "a missing state file fails" -body {
     nisku::chain::read_states $::cases state
 } -returnCodes error -match glob -result "no S-parameter file*state_00000.txt"
 
+# the synthetic chain at two frequencies, the second with state 9 lagging 6 degrees and state 30 at 0.5
+proc synthetic_band {first_worse} {
+    set plain [synthetic_rows]
+    set worse {}
+    foreach row $plain {
+        set state [llength $worse]
+        if {$state == 9} {
+            dict set row s21 [polar 0.5 [expr {20.0 - 11.25 * 9 - 6.0}]]
+        }
+        if {$state == 4} {
+            dict set row s11 [polar 0.4 30.0]
+        }
+        lappend worse $row
+    }
+    set sweeps {}
+    for {set state 0} {$state < 32} {incr state} {
+        set low [dict replace [lindex [expr {$first_worse ? $worse : $plain}] $state] frequency 9e9]
+        set high [dict replace [lindex [expr {$first_worse ? $plain : $worse}] $state] frequency 15e9]
+        lappend sweeps [list $low $high]
+    }
+    return $sweeps
+}
+
+test band-1 "worst over the band in both orders" -body {
+    set result {}
+    foreach first_worse {1 0} {
+        set worst [nisku::chain::band_worst [nisku::chain::band [synthetic_band $first_worse]]]
+        lappend result [format %.4f [dict get $worst rms_phase_deg]] [dict get $worst rms_phase_frequency] \
+            [format %.3f [dict get $worst worst_state_err_deg]] [format %.3f [dict get $worst rl_in_min_db]] \
+            [format %.3f [dict get $worst il_max_db]]
+    }
+    return $result
+} -result [list [format %.4f [expr {6.0 / sqrt(31.0)}]] 9e9 6.000 7.959 12.041 \
+    [format %.4f [expr {6.0 / sqrt(31.0)}]] 15e9 6.000 7.959 12.041]
+
+test band-2 "states on different grids fail" -body {
+    set sweeps [synthetic_band 1]
+    lset sweeps 5 1 [dict replace [lindex $sweeps 5 1] frequency 14.95e9]
+    nisku::chain::band $sweeps
+} -returnCodes error -match glob -result "state 5 is at *"
+
+test band-3 "a short state sweep fails" -body {
+    set sweeps [synthetic_band 1]
+    lset sweeps 7 [lrange [lindex $sweeps 7] 0 0]
+    nisku::chain::band $sweeps
+} -returnCodes error -match glob -result "state 7 has 1 frequencies*"
+
+test band-4 "relative phases sit on their nominal" -body {
+    set figures [nisku::chain::summary [synthetic_rows]]
+    set phases [nisku::chain::relative_phases $figures]
+    list [format %.3f [lindex $phases 9]] [format %.3f [lindex $phases 31]] [format %.3f [lindex $phases 0]]
+} -result {104.250 348.750 0.000}
+
+test band-5 "an empty band fails" -body {
+    nisku::chain::band_worst {}
+} -returnCodes error -result "no frequencies in the band"
+
 cleanupTests

@@ -1,0 +1,73 @@
+namespace eval nisku::bench {
+    namespace export *
+}
+
+proc nisku::bench::require_environment {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+proc nisku::bench::default_codes {root} {
+    set text [nisku::files::read_text [file join $root spice default_codes.spice] "default code file"]
+    set codes {}
+    foreach bit [nisku::trim::bits] {
+        if {![regexp "code${bit}=(\[0-3\])\\M" $text -> code]} {
+            error "no default code for bit $bit"
+        }
+        dict set codes $bit $code
+    }
+    return $codes
+}
+
+# alterparam lines that set the chain to state s, then one run written under prefix and the state's bits
+proc nisku::bench::state_commands {state prefix} {
+    set commands {}
+    set name ""
+    foreach {bit weight} {180 16 90 8 45 4 22 2 11 1} {
+        set level [expr {($state & $weight) ? 1 : 0}]
+        lappend commands "alterparam b$bit=$level"
+        append name $level
+    }
+    lappend commands reset run "wrdata ${prefix}_$name.txt s_1_1 s_2_1 s_1_2 s_2_2" destroy
+    return $commands
+}
+
+proc nisku::bench::code_commands {codes} {
+    set commands {}
+    dict for {bit code} $codes {
+        lappend commands "alterparam t$bit=$code"
+    }
+    return $commands
+}
+
+proc nisku::bench::write_spiceinit {directory root} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set handle [open [file join $directory .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi [file join $osdi $model.osdi]"
+    }
+    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $handle
+}
+
+# one batch ngspice run of a netlist and its control lines, failing with the log's name
+proc nisku::bench::run_deck {directory name netlist commands} {
+    set path [file join $directory $name.sp]
+    set handle [open $path w]
+    puts $handle $netlist
+    puts $handle ".control\nset wr_singlescale\nset wr_vecnames"
+    puts $handle [join $commands "\n"]
+    puts $handle ".endc\n.end"
+    close $handle
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp, see $name.log: $message"
+    }
+}
