@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORES := bit90_core bit45_core
 
-.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png
+.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png sweep touchstone plots
 
 all: unit
 
@@ -72,3 +72,18 @@ bridge:
 # once before the corners are closed, outside CI
 crossings: layout
 	$(TCLSH) tcl/crossings.tcl
+
+# the whole chain over the band at each corner's trim codes, beside the model, outside CI
+sweep: layout
+	$(TCLSH) tcl/sweep.tcl
+
+# one .s2p a state and corner from that sweep
+touchstone:
+	$(TCLSH) tcl/touchstone_files.tcl
+
+# datasheet curves from make test and make sweep, and one schematic model run at tt
+plots:
+	rm -rf build/plots/model_schematic
+	$(SIGNOFF) sim signoff/nisku.toml model --corner tt --schematic --samples 0 --at schematic_cores=1 --out build/plots/model_schematic
+	$(TCLSH) tcl/plot_data.tcl
+	for plot in phases losses bit90 mismatch; do gnuplot plots/$$plot.gp || exit 1; done

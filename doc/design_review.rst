@@ -150,8 +150,8 @@ The first transistor cut changed element values and added port sections to the 9
    * - F4
      - The stretch row for the rms phase error from 9 to 15 GHz after trim is likely missed. By the reviewer's estimate the chain errs 19.7 degrees rms at 15 GHz and 9.0 degrees at 9 GHz at tt with default codes, mostly from the 180 and 45 degree bits (196.9 and 51.2 degrees at 15 GHz).
      - C
-     - None needed for sign-off. The row is a stretch goal of the model and will be printed as measured.
-     - Not run yet (pending: model).
+     - None needed for sign-off. The row is a stretch goal of the model and is printed as measured.
+     - Model bench in ``signoff run``: 23.15 degrees rms at 15 GHz at tt after the model's trim (21.63 at default codes), 19.81 to 24.15 degrees over the four corners, always at 15 GHz. At tt the model puts the 180 degree bit's step error at -13.1 degrees at 9 GHz and +28.1 at 15 GHz, and the 45 degree bit's at -6.0 and +8.1.
 
 Review of the first cut
 -----------------------

@@ -133,6 +133,12 @@ Wire loads of the redrawn 45 degree core
 Arm inductor against the extracted load on m
    An L2 of 0.7 nH, resonant with C3 and the extra 32 fF on m, raised the reference return loss of the extracted 45 degree bit from 27.2 to 37.0 dB at tt and from 22.8 to 30.4 dB at ss_hot, but also raised the step by 3.3 degrees. Bringing the step back with an L1 of 252 pH dropped the delayed return loss at ss_hot from 24.5 to 21.8 dB. L2 therefore stays at 0.8 nH and L1 at 274.7 pH, which keep code 1 at 44.94 degrees at tt on the extracted core.
 
+Model and sweeps
+----------------
+
+Schematic model run without wire loads
+   ``signoff sim signoff/nisku.toml model --schematic --at schematic_cores=1`` gave a 90 degree step of 92.48 degrees at tt and code 2 for the bit alone, against 89.91 degrees from the cores bench on the same schematic with its wire loads. signoff puts a parameter set with --at into $SIGNOFF_HEADER, and the command benches included the header before their own ``.param schematic_cores=0``, which won. The model and trim benches now include the header last in every deck. The schematic model run then gives 89.91 degrees, and the values of ``signoff run`` are unchanged, because no parameter is set there.
+
 Open budgets
 ------------
 

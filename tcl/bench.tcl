@@ -71,3 +71,31 @@ proc nisku::bench::run_deck {directory name netlist commands} {
         error "ngspice failed on $name.sp, see $name.log: $message"
     }
 }
+
+# figures a bench printed as name = number, failing on a line of that form with no number
+proc nisku::bench::read_printed {path} {
+    set figures {}
+    foreach line [split [nisku::files::read_text $path "bench log"] "\n"] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (.*)$} $line -> name value]} {
+            dict set figures $name [nisku::figures::check_number [string trim $value] "$name in $path"]
+        }
+    }
+    return $figures
+}
+
+# the code set that a trim run printed
+proc nisku::bench::printed_codes {path} {
+    set figures [read_printed $path]
+    set codes {}
+    foreach bit [nisku::trim::bits] {
+        if {![dict exists $figures code$bit]} {
+            error "$path: no code$bit"
+        }
+        set code [dict get $figures code$bit]
+        if {$code ni {0 1 2 3}} {
+            error "$path: code$bit is '$code', not 0 to 3"
+        }
+        dict set codes $bit $code
+    }
+    return $codes
+}

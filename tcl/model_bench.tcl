@@ -7,11 +7,11 @@ set directory $::env(SIGNOFF_DIR)
 set bits [nisku::trim::bits]
 set weights {180 16 90 8 45 4 22 2 11 1}
 
+# signoff's header comes last in each deck, so that a parameter set with --at wins over the deck's own
 proc bit_netlist {root bit} {
     set wire [expr {$bit in {90 45} ? " wire={schematic_cores}" : ""}]
     return [join [list \
         "nisku model, bit $bit alone between 50 ohm ports" \
-        ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root spice inductor.spice]" \
         ".include [file join $root spice line.spice]" \
@@ -30,17 +30,18 @@ proc bit_netlist {root bit} {
         "xbit in out phase trim_1 trim_0 vdd 0 bit$bit$wire" \
         "vport1 in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 out 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".include $::env(SIGNOFF_HEADER)" \
         ".sp lin 121 9e9 15e9"] "\n"]
 }
 
 proc chain_netlist {root} {
     return [join [list \
         "nisku model, the chain on transistors" \
-        ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root benches chain_pins.spice]" \
         "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".include $::env(SIGNOFF_HEADER)" \
         ".sp lin 1 12e9 12e9"] "\n"]
 }
 

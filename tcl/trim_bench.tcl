@@ -7,15 +7,16 @@ set directory $::env(SIGNOFF_DIR)
 set bits [nisku::trim::bits]
 set weights {180 16 90 8 45 4 22 2 11 1}
 
-# both decks share this netlist word for word, so one seed gives one die
+# both decks share this netlist word for word, so one seed gives one die.
+# signoff's header comes last, so that a parameter set with --at wins over the deck's own
 proc netlist {root} {
     return [join [list \
         "nisku trim search" \
-        ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root benches chain_pins.spice]" \
         "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".include $::env(SIGNOFF_HEADER)" \
         ".sp lin 1 12e9 12e9"] "\n"]
 }
 

@@ -1,0 +1,439 @@
+Nisku 5-bit passive phase shifter
+=================================
+
+Nisku is a 5-bit passive phase shifter for the receive channel of a Ku-band phased-array terminal, built on IHP SG13G2. It sets 32 phase states in steps of 11.25 degrees at 12 GHz between 50 ohm ports and draws only leakage from a 1.08 to 1.32 V supply. Five switched networks are cascaded, each selected by sg13_lv_nmos switches in the kit's RF mode and driven by its own pair of CMOS inverters from a static control pin. Every bit carries a 2-bit trim of its main capacitor on static pins, so that one code set a die corrects the step errors that process, supply and temperature leave at 12 GHz.
+
+Figures are at 12 GHz unless a band is named. Each figure names the run that made it and whether it comes from the extracted layout, the schematic or the Tcl model. In every transistor run the 90 and 45 degree cores are simulated from their Magic extraction (wire capacitance), and the 180, 22.5 and 11.25 degree cores and the drivers from their schematics. Lines and inductors are lumped models with a Q of 15 at 12 GHz and lie outside the drawn cores.
+
+Block diagram
+-------------
+
+::
+
+             phase11   phase180   phase45    phase90   phase22
+                |         |         |           |         |
+     rfin --> bit11 --> bit180 --> bit45 --> bit90 --> bit22 --> rfout
+                |         |         |           |         |
+           trim11_1:0 trim180_1:0 trim45_1:0 trim90_1:0 trim22_1:0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Network
+     - Main (trimmed) capacitor
+   * - 11.25, 22.5, 45
+     - bridged T: a series switch bypasses a T of two inductors, whose shunt arm is switched to a capacitor in the delayed state
+     - the arm capacitor C2, across the arm switch
+   * - 90
+     - two SPDTs select a shunt parallel resonator (a shorted stub with a capacitor) or a quarter-wave line
+     - the resonator capacitor
+   * - 180
+     - two SPDTs select a high-pass T or a low-pass T
+     - the low-pass shunt capacitor
+
+The bridged-T bits, which match best, sit at the ports, and the switched-path bits are placed between them.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rfin, rfout
+     - inout
+     - 0 V DC
+     - 50 ohm RF ports. Both are held at ground at DC by the shunt networks, so they must be AC-coupled.
+   * - phase180, phase90, phase45, phase22, phase11
+     - input
+     - CMOS, 0 or vdd
+     - static phase control. High selects the bit's delayed state.
+   * - trim180_1, trim180_0 ... trim11_1, trim11_0
+     - input
+     - CMOS, 0 or vdd
+     - static 2-bit trim code of each bit, _1 the more significant
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - drivers and trim gate drive
+   * - vss
+     - supply
+     - 0 V
+     - ground, switch bodies and substrate
+
+The state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11, and the nominal relative phase of state s is a delay of 11.25 s degrees against state 0.
+
+.. list-table:: Default trim codes (spice/default_codes.spice)
+   :header-rows: 1
+
+   * - Bit
+     - 180
+     - 90
+     - 45
+     - 22.5
+     - 11.25
+   * - Default code
+     - 1
+     - 2
+     - 1
+     - 1
+     - 1
+   * - Step change a code at tt (deg)
+     - 1.5
+     - -1.0
+     - 1.6
+     - 0.8
+     - 1.1
+
+A higher code adds capacitance. It lengthens the step of every bit except the 90 degree bit, whose trim sits on the resonator and shortens it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - Frequency
+     - 9
+     - 12
+     - 15
+     - GHz
+   * - RF input power, reference state, for 1 dB compression
+     -
+     - 10.6
+     -
+     - dBm
+
+The corners of the sign-off runs are tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), both on the slow (wcs) passives, and ff_cold (1.32 V, -40 C) on the fast (bcs) passives. The crossings of process, passives, supply and temperature outside these four were run once with ``make crossings``, and every row holds there (doc/design_review.rst, Crossings).
+
+Trim
+----
+
+Each bit's main capacitor has two switched cap_cmim units of weight 1 and 2. The trim procedure needs a 12 GHz measurement of the whole shifter: S21 of the 32 states at the default codes, and for each bit the S21 of state 0 and of the state with only that bit set, at each of its four codes with the other bits at their defaults. From these it predicts the error of every state for each of the 1024 code sets and keeps the set with the least worst-state error, breaking ties by the rms error and then by the lower code sum. One code set serves all 32 states of a die.
+
+The procedure is in the nisku Tcl package (tcl/trim.tcl)::
+
+    lappend auto_path tcl
+    package require nisku
+    # phases: S21 phases in degrees of states 0 to 31 at the default codes
+    set default_errors [nisku::figures::state_errors $phases]
+    # pairs: for bit 45, {reference delayed} S21 phases at codes 0 to 3
+    dict set steps 45 [nisku::trim::code_errors 45 $pairs]
+    # ... the same for bits 180, 90, 22 and 11
+    set pick [nisku::trim::pick_codes $default_errors $steps {180 1 90 2 45 1 22 1 11 1}]
+    dict get $pick codes
+
+The trim bench (tcl/trim_bench.tcl) runs this procedure on the transistors at every corner, and the model bench runs it on the model's 12 GHz prediction (``nisku::model::trim``). Both pick the same codes at every corner.
+
+.. list-table:: Codes picked by the trim bench, ``signoff run signoff/nisku.toml``
+   :header-rows: 1
+
+   * - Corner
+     - 180
+     - 90
+     - 45
+     - 22.5
+     - 11.25
+   * - tt
+     - 2
+     - 2
+     - 1
+     - 1
+     - 1
+   * - ss_hot
+     - 0
+     - 1
+     - 1
+     - 2
+     - 3
+   * - ss_cold
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ff_cold
+     - 3
+     - 3
+     - 1
+     - 1
+     - 1
+
+Performance at 12 GHz
+---------------------
+
+The minimum and maximum are taken over the four corners of the sign-off run (``signoff run signoff/nisku.toml``, called by ``make test``), and the typical figure is that of tt. The 90 and 45 degree cores are extracted in every figure of this table, so the source column reads "extracted" for the whole transistor chain around them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 14 19
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Specification
+     - Source
+   * - 90 degree step after trim (deg)
+     - 89.76
+     - 89.76
+     - 90.12
+     - 85 to 95
+     - extracted
+   * - 90 degree step from 9 to 15 GHz, default codes, least (deg)
+     - 84.92
+     - 87.22
+     - 88.24
+     - at least 80
+     - extracted
+   * - 90 degree step from 9 to 15 GHz, default codes, greatest (deg)
+     - 94.79
+     - 95.28
+     - 95.38
+     - at most 100
+     - extracted
+   * - rms phase error over 32 states after trim (deg)
+     - 0.35
+     - 0.54
+     - 0.65
+     - at most 7
+     - extracted
+   * - worst state phase error after trim (deg)
+     - 0.77
+     - 0.80
+     - 1.24
+     - at most 11.25
+     - extracted
+   * - worst state phase error at default codes (deg)
+     - 
+     - 1.06
+     - 
+     - at most 11.25
+     - extracted
+   * - insertion loss, worst state after trim (dB)
+     - 7.41
+     - 8.48
+     - 10.19
+     - at most 18
+     - extracted
+   * - rms amplitude error over 32 states after trim (dB)
+     - 0.37
+     - 0.41
+     - 0.41
+     - at most 1.5
+     - extracted
+   * - input return loss, worst state after trim (dB)
+     - 16.2
+     - 21.4
+     - 21.4
+     - at least 10
+     - extracted
+   * - output return loss, worst state after trim (dB)
+     - 16.1
+     - 18.7
+     - 18.7
+     - at least 10
+     - extracted
+   * - static supply current (uA)
+     - 
+     - 0.025
+     - 
+     - at most 10
+     - extracted
+   * - input P1dB, reference state (stretch) (dBm)
+     - 
+     - 10.6
+     - 
+     - at least 0
+     - extracted
+   * - model against transistors, worst bit step difference (deg)
+     - 0.00
+     - 0.00
+     - 0.00
+     - at most 2
+     - model and extracted
+   * - rms phase error from 9 to 15 GHz after trim (deg, stretch)
+     - 19.81
+     - 23.15
+     - 24.15
+     - at most 10
+     - model
+
+Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.51 and 0.58 degree. The 90 degree step before trim has a sigma of 0.017 degree over 30 samples. The stretch row for the rms phase error over the band is missed at every corner (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level read once its last two 1 ns windows agree within 0.01 dB.
+
+Over the band
+-------------
+
+``make sweep`` simulates the whole chain on transistors in all 32 states from 9 to 15 GHz in 50 MHz steps at each corner, at the codes that the trim bench picks at 12 GHz, and runs the model bench at the same corners. It is too long for CI. The table gives the worst of each figure over the band, with the model's band figure beside it. The model picks the same codes as the trim bench at every corner and gives the same figures to the printed digit.
+
+.. list-table:: Worst over 9 to 15 GHz, extracted 90 and 45 degree cores, ``make sweep``
+   :header-rows: 1
+
+   * - Corner
+     - rms phase error (deg)
+     - worst state error (deg)
+     - insertion loss (dB)
+     - rms amplitude error (dB)
+     - input return loss (dB)
+     - output return loss (dB)
+     - model rms phase error (deg)
+   * - tt
+     - 23.15
+     - 34.10
+     - 12.11
+     - 1.61
+     - 9.01
+     - 8.16
+     - 23.15
+   * - ss_hot
+     - 24.15
+     - 36.92
+     - 13.98
+     - 1.66
+     - 10.43
+     - 9.44
+     - 24.15
+   * - ss_cold
+     - 24.03
+     - 36.20
+     - 12.74
+     - 1.63
+     - 9.86
+     - 8.70
+     - 24.03
+   * - ff_cold
+     - 19.81
+     - 28.62
+     - 11.13
+     - 1.62
+     - 7.98
+     - 7.08
+     - 19.81
+
+The phase error is least at 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz. The stretch goal of 10 degrees rms over the band is missed at every corner by a factor of about 2. The cause is the dispersion of the 180 degree bit, whose step error at tt runs from -13.1 degrees at 9 GHz to +28.1 degrees at 15 GHz in the model, followed by the 45 degree bit (-6.0 and +8.1 degrees). On the transistors the rms error stays within 10 degrees from 9 GHz up to 13.60 GHz (ss_hot, ss_cold) to 13.95 GHz (ff_cold), and within 5 degrees from 10.05 to 12.95 GHz at tt.
+
+The specification holds return loss and amplitude error at 12 GHz. Over the band the return loss falls below 10 dB under 9.2 to 10.25 GHz and above 14.6 to 14.95 GHz, depending on the corner, down to 7.1 dB at 9 GHz at ff_cold. The rms amplitude error exceeds 1.5 dB under 9.2 GHz. A system that uses the band edges must allow for both.
+
+Model
+-----
+
+The model of the whole shifter is part of the nisku Tcl package (tcl/model.tcl). It holds the complex two-port S-parameters (S11, S21, S12, S22) of every bit in both states at each of its four codes, from 9 to 15 GHz in 50 MHz steps. The model bench fills these tables by simulating each bit alone between 50 ohm ports by ngspice .sp at the corner of the run, and the chain is the product of the bits' transfer matrices in chain order, so the reflections between bits are carried. The bench also simulates the whole chain on transistors in its 32 states at 12 GHz at the default codes and compares every bit's step in the two.
+
+At small signal each bit is a linear two-port, and the bits meet only at their RF ports, because their supply and control pins carry DC. The cascade of the tables therefore reproduces the chain. The largest difference of any bit's step at 12 GHz is 0.0000 degree (printed to four decimals) at every corner in ``signoff run``, against the specification's 2 degrees, and over the band the model and ``make sweep`` agree to the printed digit. The model leaves out what a small-signal table cannot hold: compression, and the mismatch between dies (the tables belong to one die).
+
+.. list-table:: Model bench figures, ``signoff run signoff/nisku.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Agreement (deg)
+     - rms phase error over the band after trim (deg)
+     - at default codes (deg)
+     - In-phase return-loss bound, input and output (dB)
+   * - tt
+     - 0.0000
+     - 23.15
+     - 21.63
+     - 18.2, 17.5
+   * - ss_hot
+     - 0.0000
+     - 24.15
+     - 23.80
+     - 16.5, 15.3
+   * - ss_cold
+     - 0.0000
+     - 24.03
+     - 25.05
+     - 18.1, 17.1
+   * - ff_cold
+     - 0.0000
+     - 19.81
+     - 17.02
+     - 15.1, 14.7
+
+The return-loss bound adds every bit's reflection in phase, each seen through the bits ahead of it, at the default codes. It stays above the specification's 10 dB at every corner, and the chain's own return loss lies above it.
+
+A system model can use the tables directly::
+
+    set model [nisku::model::empty_table]
+    # one file a bit, state and code, as written by the model bench (bit45_1_2.txt is bit 45, delayed, code 2)
+    set model [nisku::model::add_file $model 45 1 2 bit45_1_2.txt]
+    # ... every bit, state and code
+    nisku::model::check $model
+    set rows [nisku::model::chain_rows $model 15e9 {180 2 90 2 45 1 22 1 11 1}]
+    set codes [dict get [nisku::model::trim $model {180 1 90 2 45 1 22 1 11 1}] codes]
+    nisku::model::band_rms $model $codes
+
+Curves
+------
+
+``make plots`` draws these from the runs of ``make test`` and ``make sweep``, with one schematic run of the model bench at tt (the generators are tcl/plot_data.tcl and plots/). Every transistor curve has the 90 and 45 degree cores extracted unless it says otherwise.
+
+.. figure:: phases.png
+
+   Relative phase of the 32 states against state 0 from 9 to 15 GHz at tt, at the trim bench's codes (``make sweep``, extracted cores).
+
+.. figure:: losses.png
+
+   Insertion loss and input and output return loss of the worst state against frequency, at each corner's trim codes (``make sweep``, extracted cores).
+
+.. figure:: bit90_ideal.png
+
+   The 90 degree bit alone between 50 ohm ports at tt and its default code, against the ideal phase difference of the same resonator and a quarter-wave line from the line equations, and against the same circuit built from the lumped ladders with ideal switches (model bench, ``make test`` for the extracted core and ``make plots`` for the schematic). The lumped ladders depart from the line equations by up to 1.89 degrees, the schematic bit by up to 0.70 degree and the extracted bit by up to 2.12 degrees.
+
+.. figure:: mismatch.png
+
+   Phase error of each state after trim at tt, for the 10 fixed-seed mismatch samples of the trim bench (``make test``, extracted cores). Each sample has its own code set.
+
+Layout
+------
+
+The switch-and-capacitor cores of the 90 and 45 degree bits are drawn in Magic by one short script each (layout/bit90_core.tcl, layout/bit45_core.tcl). Their main and trim capacitors are equal cap_cmim units interleaved in one array, and every unit is its own device. ``signoff run signoff/cores.toml`` finds no DRC error (KLayout with the kit's deck, antenna rules not run) and an LVS match (Netgen) on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Area (um2)
+   * - bit90_core
+     - 1434.2
+   * - bit45_core
+     - 1547.7
+
+.. figure:: bit90_core.png
+
+   90 degree core.
+
+.. figure:: bit45_core.png
+
+   45 degree core.
+
+The inductors and lines of every bit, and the cores of the 180, 22.5 and 11.25 degree bits, are not drawn. Their figures come from the schematic with estimated wire loads, and the lumped inductors and lines are models with a Q of 15.
+
+Touchstone files
+----------------
+
+``make touchstone`` writes one two-port Touchstone file a state and corner, build/touchstone/nisku_CORNER_sNN.s2p (NN the state number), from the runs of ``make sweep``. Each file holds 121 frequencies from 9 to 15 GHz in Hz, in RI format on 50 ohm, with the corner's trim codes and the source of the data in its comment lines. The files come from the extracted 90 and 45 degree cores and are not committed.

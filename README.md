@@ -30,8 +30,10 @@ The figures below come from `signoff run signoff/nisku.toml` as `make test` runs
 | worst state phase error, default codes (deg) | at most 11.25 | 1.06 | | | | 1.06 (tt) | 10.19 |
 | static supply current (uA) | at most 10 | 0.025 | | | | 0.025 (tt) | 9.975 |
 | input P1dB, reference state (dBm, stretch) | at least 0 | 10.6 | | | | 10.6 (tt) | 10.6 |
+| model against transistors, worst bit step difference (deg) | at most 2 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) | 2.00 |
+| rms phase error from 9 to 15 GHz after trim, model (deg, stretch) | at most 10 | 23.15 | 24.15 | 24.03 | 19.81 | 24.15 (ss_hot) | missed by 14.15 |
 
-Under mismatch at tt, the rms phase error after trim stays between 0.51 and 0.58 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.017 degree over 30 samples. The model rows (agreement with the transistors, rms phase error over the band) are not measured yet. signoff/pending lists them with every other part not built.
+Under mismatch at tt, the rms phase error after trim stays between 0.51 and 0.58 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.017 degree over 30 samples. The model rows come from the model bench, which builds the Tcl S-parameter model of the chain from each bit simulated alone and compares it with the chain on transistors. The stretch row for the rms phase error over the band is missed at every corner, mostly by the dispersion of the 180 degree bit. [doc/datasheet.rst](doc/datasheet.rst) is the reference manual for integration: pins, operating conditions, the trim procedure, results from minimum to maximum over the corners, the figures over the band from `make sweep`, the model, curves and layout.
 
 The specification names the 90 degree band rows on the schematic. `make band-schematic` runs the same bench with the schematic cores and their wire loads, which are taken from the extraction (spice/bit90.spice, spice/bit45.spice).
 
@@ -73,15 +75,16 @@ Under mismatch, the search run and the final run of the trim bench must see one 
 |---|---|
 | spice/ | one block a file: the leaf cores and the driver (kit devices only), the inductor and line models, the bit levels and the top level nisku |
 | benches/ | plain ngspice decks: chain, bit90, idd, p1db, and the bits and bridge diagnostics |
-| tcl/ | the nisku Tcl package (figures, S-parameter files, trim search, band steps, compression) and the scripts that the benches call |
+| tcl/ | the nisku Tcl package (figures, S-parameter files, trim search, band steps, the S-parameter model of the chain, Touchstone files, compression) and the scripts that the benches and make targets call |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
 | signoff/ | the signoff configurations (nisku.toml for the chain, cores.toml for the drawn cores), the locked limits and the pending list |
 | layout/ | the Magic scripts of the drawn 90 and 45 degree cores, with their shared drawing procedures, the rhigh layer fix-up and the picture script |
-| doc/ | the design review table, the design failures and the pictures of the drawn cores |
+| doc/ | the datasheet with its curves, the design review table, the design failures and the pictures of the drawn cores |
+| plots/ | the gnuplot scripts of the datasheet's curves |
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT, tclsh 8.6 with tcltest and tcllib, GNU make, Magic with the kit's magicrc, a Python with the klayout module ($PYTHON_EXE), and `signoff`. `signoff` is the project's sign-off command: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT, tclsh 8.6 with tcltest and tcllib, GNU make, Magic with the kit's magicrc, a Python with the klayout module ($PYTHON_EXE), and `signoff`. `make plots` also needs gnuplot. `signoff` is the project's sign-off command: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -94,5 +97,8 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make bridge` | the 90 degree bit's delayed state from 9 to 18 GHz against its off resonator path, at tt and ff_cold |
 | `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
 | `make layout`, `make layout-png` | the GDS of the drawn 90 and 45 degree cores in build/gds/ from layout/bit90_core.tcl and layout/bit45_core.tcl, and their pictures doc/bit90_core.png and doc/bit45_core.png |
+| `make sweep` | the trim and model benches at the four corners, then the whole chain's 32 states from 9 to 15 GHz at each corner's trim codes, with a table in build/sweep/sweep.txt, outside CI (about 12 minutes) |
+| `make touchstone` | one .s2p file a state and corner in build/touchstone/ from the runs of `make sweep` |
+| `make plots` | the datasheet's curves in doc/ from the runs of `make test` and `make sweep`, with one schematic run of the model bench; needs gnuplot (Debian's gnuplot-nox) |
 
 Kind models in signoff checks neither that every corner ran nor that a block is transistors. `make test` therefore counts the values of every binding row at every corner (tcl/check_corners.tcl) and reads every leaf block for kit devices only and every level for subcircuits and wire loads only (tcl/check_netlist.tcl).
