@@ -186,7 +186,7 @@ The trim bench (tcl/trim_bench.tcl) runs this procedure on the transistors at ev
 Performance at 12 GHz
 ---------------------
 
-The minimum and maximum are taken over the four corners of the sign-off run (``signoff run signoff/nisku.toml``, called by ``make test``), and the typical figure is that of tt. The 90 and 45 degree cores are extracted in every figure of this table, so the source column reads "extracted" for the whole transistor chain around them.
+The minimum and maximum are taken over the four corners of the sign-off run (``signoff run signoff/nisku.toml``, called by ``make test``), and the typical figure is that of tt. A source of "extracted" means the chain on transistors with the 90 and 45 degree cores extracted and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ Curves
 
 .. figure:: bit90_ideal.png
 
-   The 90 degree bit alone between 50 ohm ports at tt and its default code, against the ideal phase difference of the same resonator and a quarter-wave line from the line equations, and against the same circuit built from the lumped ladders with ideal switches (model bench, ``make test`` for the extracted core and ``make plots`` for the schematic). The lumped ladders depart from the line equations by up to 1.89 degrees, the schematic bit by up to 0.70 degree and the extracted bit by up to 2.12 degrees.
+   The 90 degree bit alone between 50 ohm ports at tt and its default code, against the ideal phase difference of the same resonator and a quarter-wave line from the line equations, and against the same circuit built from the lumped ladders with ideal switches (model bench, run by ``make sweep`` on the extracted core and by ``make plots`` on the schematic). The lumped ladders depart from the line equations by up to 1.89 degrees, the schematic bit by up to 0.70 degree and the extracted bit by up to 2.12 degrees.
 
 .. figure:: mismatch.png
 

@@ -308,3 +308,24 @@ Crossings
      - 19.2, 18.5
 
 Angles are in degrees and losses in dB.
+
+Planted circuit faults
+----------------------
+
+Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.toml``. Each is a patch in tests/cases that signoff applies to a copy, and each must fail the row function_typical (worst state error of the chain at default codes, tt, at most 11.25 degrees). The figures below come from ``signoff sim signoff/nisku.toml model chain --corner tt`` on a copy with the patch applied, against the same run without it. The model figures move with the fault, while the agreement stays at 0.0000 degree, because the model's tables are taken from the same faulty bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Chain at tt, without and with the fault
+     - Model at tt, without and with the fault
+   * - fault_circuit_model
+     - The main capacitor of the 22.5 degree core is drawn at the size of the 180 degree core's low-pass capacitor (13.58 um square, about 280 fF for 81 fF).
+     - Worst state error 1.06 and 18.38 degrees, the 22.5 degree step 22.45 and 40.41 degrees, output return loss 18.7 and 9.3 dB.
+     - rms phase error over the band after the model's trim 23.15 and 27.57 degrees, rms phase error at 12 GHz at default codes 0.73 and 12.27 degrees, in-phase output return-loss bound 17.5 and 8.3 dB. The model's trim moves every bridged-T bit to code 0 and cannot absorb an 18 degree error.
+   * - fault_circuit
+     - The gate resistor of the 180 degree core's input high-pass switches is tied to c instead of cb, so those switches close with the low-pass path.
+     - Worst state error 1.06 and 71.08 degrees, the 180 degree step 179.14 and 250.56 degrees, input return loss 21.4 and 1.8 dB, insertion loss 8.4 and 27.9 dB.
+     - rms phase error over the band after the model's trim 23.15 and 62.94 degrees, in-phase input return-loss bound 18.2 and 1.2 dB.

@@ -99,3 +99,16 @@ proc nisku::bench::printed_codes {path} {
     }
     return $codes
 }
+
+# the whole chain between 50 ohm ports at 12 GHz, with signoff's header last, so that a parameter
+# set with --at wins over the deck's own
+proc nisku::bench::chain_netlist {title root} {
+    return [join [list \
+        $title \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root benches chain_pins.spice]" \
+        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
+        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".sp lin 1 12e9 12e9"] "\n"]
+}

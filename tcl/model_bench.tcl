@@ -5,9 +5,8 @@ set root [pwd]
 nisku::bench::require_environment
 set directory $::env(SIGNOFF_DIR)
 set bits [nisku::trim::bits]
-set weights {180 16 90 8 45 4 22 2 11 1}
 
-# signoff's header comes last in each deck, so that a parameter set with --at wins over the deck's own
+# signoff's header comes last, so that a parameter set with --at wins over the deck's own
 proc bit_netlist {root bit} {
     set wire [expr {$bit in {90 45} ? " wire={schematic_cores}" : ""}]
     return [join [list \
@@ -32,17 +31,6 @@ proc bit_netlist {root bit} {
         "vport2 out 0 dc 0 ac 0 portnum 2 z0 50" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".sp lin 121 9e9 15e9"] "\n"]
-}
-
-proc chain_netlist {root} {
-    return [join [list \
-        "nisku model, the chain on transistors" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [file join $root benches chain_pins.spice]" \
-        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
-        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".sp lin 1 12e9 12e9"] "\n"]
 }
 
 # each state its own path, so the switches are ideal, with the resonator of the drawn bit
@@ -103,7 +91,7 @@ set commands {}
 for {set state 0} {$state < 32} {incr state} {
     lappend commands {*}[nisku::bench::state_commands $state chain]
 }
-nisku::bench::run_deck $directory chain [chain_netlist $root] $commands
+nisku::bench::run_deck $directory chain [nisku::bench::chain_netlist "nisku model, the chain on transistors" $root] $commands
 
 # ideal 90 degree bit
 nisku::bench::run_deck $directory ideal [ideal_netlist $root [stub_impedance $root]] \

@@ -16,16 +16,7 @@ proc nisku::sparams::read_file {path} {
     }
     set rows {}
     foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 9} {
-            error "$path: expected 9 columns in '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path: not a number '$field'"
-            }
-        }
-        lassign $fields frequency s11r s11i s21r s21i s12r s12i s22r s22i
+        lassign [data_fields $path $line] frequency s11r s11i s21r s21i s12r s12i s22r s22i
         lappend rows [dict create frequency $frequency \
             s11 [list $s11r $s11i] s21 [list $s21r $s21i] \
             s12 [list $s12r $s12i] s22 [list $s22r $s22i]]
@@ -44,4 +35,18 @@ proc nisku::sparams::at_frequency {rows frequency} {
         }
     }
     error "no row at $frequency Hz"
+}
+
+# frequency and the real and imaginary parts of s11 s21 s12 s22 on one data line
+proc nisku::sparams::data_fields {path line} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 9} {
+        error "$path: expected 9 columns in '$line'"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field]} {
+            error "$path: not a number '$field'"
+        }
+    }
+    return $fields
 }

@@ -98,16 +98,7 @@ proc nisku::touchstone::read_file {path} {
             error "$path: data before the option line"
         }
 
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 9} {
-            error "$path: expected 9 columns in '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path: not a number '$field'"
-            }
-        }
-        lassign $fields frequency s11r s11i s21r s21i s12r s12i s22r s22i
+        lassign [nisku::sparams::data_fields $path $line] frequency s11r s11i s21r s21i s12r s12i s22r s22i
         set scale [dict get $units [dict get $options unit]]
         if {$scale != 1} {
             set frequency [expr {$frequency * $scale}]

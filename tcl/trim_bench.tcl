@@ -7,18 +7,8 @@ set directory $::env(SIGNOFF_DIR)
 set bits [nisku::trim::bits]
 set weights {180 16 90 8 45 4 22 2 11 1}
 
-# both decks share this netlist word for word, so one seed gives one die.
-# signoff's header comes last, so that a parameter set with --at wins over the deck's own
-proc netlist {root} {
-    return [join [list \
-        "nisku trim search" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [file join $root benches chain_pins.spice]" \
-        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
-        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".sp lin 1 12e9 12e9"] "\n"]
-}
+# both decks share this netlist word for word, so one seed gives one die
+set netlist [nisku::bench::chain_netlist "nisku trim search" $root]
 
 nisku::bench::write_spiceinit $directory $root
 set defaults [nisku::bench::default_codes $root]
@@ -36,7 +26,7 @@ foreach bit $bits {
     }
     lappend commands "alterparam t$bit=[dict get $defaults $bit]"
 }
-nisku::bench::run_deck $directory search [netlist $root] $commands
+nisku::bench::run_deck $directory search $netlist $commands
 
 set default_figures [nisku::chain::summary [nisku::chain::read_states $directory state]]
 set steps {}
@@ -61,7 +51,7 @@ lappend commands {*}[nisku::bench::code_commands $chosen]
 for {set state 0} {$state < 32} {incr state} {
     lappend commands {*}[nisku::bench::state_commands $state final]
 }
-nisku::bench::run_deck $directory final [netlist $root] $commands
+nisku::bench::run_deck $directory final $netlist $commands
 
 set first [dict get [nisku::chain::read_states_one $directory state 0] s21]
 set again [dict get [nisku::chain::read_states_one $directory repeat 0] s21]
