@@ -229,9 +229,9 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - at most 11.25
      - extracted
    * - worst state phase error at default codes (deg)
-     - 
+     -
      - 1.06
-     - 
+     -
      - at most 11.25
      - extracted
    * - insertion loss, worst state after trim (dB)
@@ -259,15 +259,15 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - at least 10
      - extracted
    * - static supply current (uA)
-     - 
+     -
      - 0.025
-     - 
+     -
      - at most 10
      - extracted
-   * - input P1dB, reference state (stretch) (dBm)
-     - 
+   * - input P1dB, reference state, stretch (dBm)
+     -
      - 10.6
-     - 
+     -
      - at least 0
      - extracted
    * - model against transistors, worst bit step difference (deg)

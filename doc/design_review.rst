@@ -75,8 +75,8 @@ Review of the plan
    * - R12
      - The CI estimate left out the reruns of planted faults.
      - C
-     - None needed until faults are planted.
-     - ``signoff run`` takes about 1 minute on 8 cores with no fault planted.
+     - None needed in the circuit. Every fault is aimed at the shortest row that catches it.
+     - ``make test``: the two circuit faults rerun function_typical at tt in 39 s, and the layout fault of the cores in 5 s. The whole ``make test``, with the model bench at every corner, took 20 minutes on 8 cores while another job used 2 of them.
 
 Second reading of the plan
 --------------------------
