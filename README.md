@@ -42,7 +42,7 @@ The specification names the 90 degree band rows on the schematic. `make band-sch
 | least | at least 80 | 87.63 | 89.03 | 88.94 | 85.48 |
 | greatest | at most 100 | 96.48 | 96.04 | 96.06 | 96.52 |
 
-`signoff run signoff/cores.toml` checks the two drawn cores: KLayout DRC with the kit's deck, Magic and Netgen LVS, extraction, and each core alone between 50 ohm ports at the code nearest its nominal step. It also plants a layout fault (a trim unit of the 90 degree core shorted onto the other plate bus) and requires LVS to refuse it.
+`signoff run signoff/cores.toml` checks the two drawn cores: KLayout DRC with the kit's deck, Magic and Netgen LVS, extraction, and each core alone between 50 ohm ports at the code nearest its nominal step. It also plants a layout fault (a trim unit of the 90 degree core shorted onto the other plate bus) and requires LVS to refuse it. `signoff run signoff/nisku.toml` plants two circuit faults from tests/cases, the 22.5 degree core's main capacitor drawn at the 180 degree core's size and the 180 degree core's input high-pass switches driven from c instead of cb, and requires the row for the worst state error at default codes to fail under each (18.38 and 71.08 degrees against 11.25 at tt). doc/design_review.rst gives the model figures that each fault moves.
 
 | Core step at 12 GHz, nearest code (deg) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
