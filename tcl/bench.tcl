@@ -112,3 +112,12 @@ proc nisku::bench::chain_netlist {title root} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".sp lin 1 12e9 12e9"] "\n"]
 }
+
+# the one run folder that signoff sim left under a pattern, since its name carries the --at values
+proc nisku::bench::one_run {pattern what} {
+    set runs [glob -nocomplain -type d $pattern]
+    if {[llength $runs] != 1} {
+        error "expected one $what run at $pattern, found [llength $runs]"
+    }
+    return [lindex $runs 0]
+}

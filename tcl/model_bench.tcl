@@ -138,18 +138,6 @@ puts [format "rms_phase_band_at_ghz = %.2f" [expr {$band_frequency / 1e9}]]
 lassign [nisku::model::band_rms $model $defaults] default_rms default_frequency
 puts [format "rms_phase_band_default_deg = %.4f" $default_rms]
 
-# curves for the datasheet plots
-set handle [open [file join $directory model_band.txt] w]
-puts $handle "# frequency_ghz rms_phase_deg worst_state_deg il_max_db rms_amp_db rl_in_min_db rl_out_min_db, model after its trim"
-foreach point [nisku::model::sweep $model $codes] {
-    set line [format %.3f [expr {[dict get $point frequency] / 1e9}]]
-    foreach name {rms_phase_deg worst_state_err_deg il_max_db rms_amp_db rl_in_min_db rl_out_min_db} {
-        append line [format " %.4f" [dict get $point $name]]
-    }
-    puts $handle $line
-}
-close $handle
-
 # the 90 degree bit alone against its ideal curves
 set ladder [nisku::band::steps [nisku::sparams::read_file [file join $directory ideal_reference.txt]] \
     [nisku::sparams::read_file [file join $directory ideal_delayed.txt]] 90.0]

@@ -6,14 +6,6 @@ set target [file join $root build plots]
 set corners {tt ss_hot ss_cold ff_cold}
 file mkdir $target
 
-proc one_run {pattern what} {
-    set runs [glob -nocomplain -type d $pattern]
-    if {[llength $runs] != 1} {
-        error "expected one $what run at $pattern, found [llength $runs]"
-    }
-    return [lindex $runs 0]
-}
-
 proc copy_curve {source destination} {
     set text [nisku::files::read_text $source "curve file"]
     set handle [open $destination w]
@@ -23,7 +15,7 @@ proc copy_curve {source destination} {
 
 # 32 states, losses and return losses over the band, from make sweep
 foreach corner $corners {
-    set run [one_run [file join $root build sweep $corner spec sweep ${corner}_*] "sweep"]
+    set run [nisku::bench::one_run [file join $root build sweep $corner spec sweep ${corner}_*] "sweep"]
     copy_curve [file join $run sweep_figures.txt] [file join $target figures_$corner.dat]
     if {$corner eq "tt"} {
         copy_curve [file join $run sweep_phases.txt] [file join $target phases_tt.dat]
@@ -32,7 +24,7 @@ foreach corner $corners {
 
 # the 90 degree bit against its ideal curves, on the extracted and the schematic core
 copy_curve [file join $root build sweep model spec model tt bit90_ideal.txt] [file join $target bit90_extracted.dat]
-copy_curve [file join [one_run [file join $root build plots model_schematic spec model tt_*] "schematic model"] bit90_ideal.txt] [file join $target bit90_schematic.dat]
+copy_curve [file join [nisku::bench::one_run [file join $root build plots model_schematic spec model tt_*] "schematic model"] bit90_ideal.txt] [file join $target bit90_schematic.dat]
 
 # trimmed state errors of every mismatch sample, from make test
 set samples [lsort -dictionary [glob -nocomplain -type d [file join $root build signoff nisku spec trim tt_sample_*]]]

@@ -25,13 +25,9 @@ foreach corner $corners {
         lappend arguments --at t$bit=$code
     }
     signoff_sim $arguments
-    set runs [glob -nocomplain -type d [file join $top $corner spec sweep ${corner}_*]]
-    if {[llength $runs] != 1} {
-        error "expected one sweep run at $corner, found [llength $runs]"
-    }
-    dict set results $corner runs [lindex $runs 0]
+    set run [nisku::bench::one_run [file join $top $corner spec sweep ${corner}_*] sweep]
     dict set results $corner codes $codes
-    dict set results $corner sweep [nisku::bench::read_printed [file join [lindex $runs 0] post.log]]
+    dict set results $corner sweep [nisku::bench::read_printed [file join $run post.log]]
     dict set results $corner model [nisku::bench::read_printed [file join $top model spec model $corner command.log]]
 }
 

@@ -9,11 +9,7 @@ file delete -force $target
 file mkdir $target
 
 foreach corner $corners {
-    set runs [glob -nocomplain -type d [file join $sweeps $corner spec sweep ${corner}_*]]
-    if {[llength $runs] != 1} {
-        error "no sweep run at $corner under $sweeps, so make sweep must run first"
-    }
-    set run [lindex $runs 0]
+    set run [nisku::bench::one_run [file join $sweeps $corner spec sweep ${corner}_*] "make sweep"]
     set codes [nisku::bench::printed_codes [file join $sweeps trim spec trim $corner command.log]]
     set code_text {}
     dict for {bit code} $codes {

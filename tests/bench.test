@@ -29,4 +29,26 @@ test state-1 "state commands set phase180 first and name the file by its bits" -
     nisku::bench::state_commands 17 band
 } -result {{alterparam b180=1} {alterparam b90=0} {alterparam b45=0} {alterparam b22=0} {alterparam b11=1} reset run {wrdata band_10001.txt s_1_1 s_2_1 s_1_2 s_2_2} destroy}
 
+test run-1 "the one run folder under a pattern" -setup {
+    set top [file join /tmp nisku_runs_one_[pid]]
+    file mkdir [file join $top tt_t180_2.0]
+} -body {
+    file tail [nisku::bench::one_run [file join $top tt_*] sweep]
+} -cleanup {
+    file delete -force $top
+} -result tt_t180_2.0
+
+test run-2 "no run folder fails" -body {
+    nisku::bench::one_run [file join $::cases no_such_run_*] sweep
+} -returnCodes error -match glob -result "expected one sweep run at *, found 0"
+
+test run-3 "two run folders fail" -setup {
+    set top [file join /tmp nisku_runs_two_[pid]]
+    file mkdir [file join $top tt_a] [file join $top tt_b]
+} -body {
+    nisku::bench::one_run [file join $top tt_*] sweep
+} -cleanup {
+    file delete -force $top
+} -returnCodes error -match glob -result "expected one sweep run at *, found 2"
+
 cleanupTests
