@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORES := bit90_core bit45_core
 
-.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png sweep touchstone plots
+.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png sweep touchstone plots order
 
 all: unit
 
@@ -76,6 +76,12 @@ crossings: layout
 # the whole chain over the band at each corner's trim codes, beside the model, outside CI
 sweep: layout
 	$(TCLSH) tcl/sweep.tcl
+
+# every chain order on the model, the bits of the tree at the four corners beside ideal networks
+order: layout
+	rm -rf build/order
+	$(SIGNOFF) sim signoff/nisku.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/order/runs
+	$(TCLSH) tcl/order_study.tcl build/order/runs
 
 # one .s2p a state and corner from that sweep
 touchstone:

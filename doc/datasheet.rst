@@ -10,11 +10,11 @@ Block diagram
 
 ::
 
-             phase11   phase180   phase45    phase90   phase22
-                |         |         |           |         |
-     rfin --> bit11 --> bit180 --> bit45 --> bit90 --> bit22 --> rfout
-                |         |         |           |         |
-           trim11_1:0 trim180_1:0 trim45_1:0 trim90_1:0 trim22_1:0
+             phase45   phase180   phase22   phase11   phase90
+                |         |          |         |         |
+     rfin --> bit45 --> bit180 --> bit22 --> bit11 --> bit90 --> rfout
+                |         |          |         |         |
+           trim45_1:0 trim180_1:0 trim22_1:0 trim11_1:0 trim90_1:0
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Block diagram
      - two SPDTs select a high-pass T or a low-pass T
      - the low-pass shunt capacitor
 
-The bridged-T bits, which match best, sit at the ports, and the switched-path bits are placed between them.
+The order of the bits was chosen with the model over all 120 orders, for the least rms phase error from 9 to 15 GHz at the typical, slow and fast capacitor corners, with the 90 degree step kept at least 3 degrees inside its band limits. The pins and the state number do not depend on the order.
 
 Pins
 ----

@@ -1,8 +1,44 @@
 namespace eval nisku::model {
     namespace export *
-    variable order {11 180 45 90 22}
+    variable order {}
     variable weights {180 16 90 8 45 4 22 2 11 1}
     variable ports {s11 s21 s12 s22}
+    variable top_level [file join [file dirname [file dirname [file normalize [info script]]]] spice nisku.spice]
+}
+
+# bits from rfin to rfout in the order that the top level instantiates them
+proc nisku::model::netlist_order {path} {
+    set text [nisku::files::read_text $path "top level"]
+    if {![regexp -nocase {\.subckt\s+nisku\s(.*?)\n\.ends} $text -> body]} {
+        error "$path: no subcircuit nisku"
+    }
+    set bits {}
+    foreach line [split $body "\n"] {
+        if {[regexp -nocase {^\s*xbit(\d+)\s} $line -> bit]} {
+            lappend bits $bit
+        }
+    }
+    check_order $bits
+}
+
+proc nisku::model::check_order {bits} {
+    if {[lsort $bits] ne [lsort [nisku::trim::bits]]} {
+        error "chain order '$bits' is not each of the bits [nisku::trim::bits] once"
+    }
+    return $bits
+}
+
+proc nisku::model::set_order {bits} {
+    variable order
+    set order [check_order $bits]
+}
+
+proc nisku::model::order {} {
+    variable order
+    if {$order eq ""} {
+        error "no chain order set"
+    }
+    return $order
 }
 
 # complex arithmetic on {re im} pairs
@@ -227,10 +263,9 @@ proc nisku::model::stage_matrices {table frequency codes} {
 }
 
 proc nisku::model::state_s {matrices frequency state} {
-    variable order
     variable weights
     set total {}
-    foreach bit $order {
+    foreach bit [order] {
         set matrix [dict get $matrices $bit [expr {($state & [dict get $weights $bit]) != 0}]]
         if {$total eq ""} {
             set total $matrix
@@ -334,6 +369,45 @@ proc nisku::model::band_rms {table codes {low 9e9} {high 15e9}} {
     return $worst
 }
 
+# least and greatest step of one bit over every state of the other bits, from sweep points
+proc nisku::model::band_step_extremes {points bit} {
+    variable weights
+    set weight [dict get $weights $bit]
+    set nominal [nisku::trim::nominal $bit]
+    set steps {}
+    foreach point $points {
+        set errors [dict get $point errors]
+        for {set state 0} {$state < 32} {incr state} {
+            if {!($state & $weight)} {
+                set change [expr {[lindex $errors [expr {$state + $weight}]] - [lindex $errors $state]}]
+                lappend steps [expr {$nominal + [nisku::figures::wrap $change]}]
+            }
+        }
+    }
+    if {[llength $steps] == 0} {
+        error "no sweep points"
+    }
+    list [nisku::figures::min_of $steps] [nisku::figures::max_of $steps]
+}
+
+# largest step error of each bit alone, the others in the reference state, with its frequency
+proc nisku::model::bit_band_errors {points} {
+    variable weights
+    if {[llength $points] == 0} {
+        error "no sweep points"
+    }
+    set worst {}
+    dict for {bit weight} $weights {
+        foreach point $points {
+            set error [lindex [dict get $point errors] $weight]
+            if {![dict exists $worst $bit] || abs($error) > abs([lindex [dict get $worst $bit] 0])} {
+                dict set worst $bit [list $error [dict get $point frequency]]
+            }
+        }
+    }
+    return $worst
+}
+
 # reflections of every bit added in phase, each seen through the bits ahead of it
 proc nisku::model::reflection_sum {stages reflection transmission} {
     set sum 0.0
@@ -346,14 +420,13 @@ proc nisku::model::reflection_sum {stages reflection transmission} {
 }
 
 proc nisku::model::return_loss_bound {table frequency codes} {
-    variable order
     variable weights
     check_codes $codes
     set worst_input 0.0
     set worst_output 0.0
     for {set state 0} {$state < 32} {incr state} {
         set stages {}
-        foreach bit $order {
+        foreach bit [order] {
             set bit_state [expr {($state & [dict get $weights $bit]) != 0}]
             lappend stages [row_at $table $bit $bit_state [dict get $codes $bit] $frequency]
         }
@@ -366,3 +439,6 @@ proc nisku::model::return_loss_bound {table frequency codes} {
     dict create rl_in_bound_db [expr {-20.0 * log10($worst_input)}] \
         rl_out_bound_db [expr {-20.0 * log10($worst_output)}]
 }
+
+# the order that the top level builds, so that the model and the netlist cannot drift apart
+nisku::model::set_order [nisku::model::netlist_order $nisku::model::top_level]

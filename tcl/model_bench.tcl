@@ -137,6 +137,19 @@ puts [format "rms_phase_band_deg = %.4f" $band_rms]
 puts [format "rms_phase_band_at_ghz = %.2f" [expr {$band_frequency / 1e9}]]
 lassign [nisku::model::band_rms $model $defaults] default_rms default_frequency
 puts [format "rms_phase_band_default_deg = %.4f" $default_rms]
+lassign [nisku::model::band_rms $model $codes 10.7e9 12.75e9] receive_rms receive_frequency
+puts [format "rms_phase_receive_deg = %.4f" $receive_rms]
+
+# where the band figure comes from: each bit's own step error, the other bits in the reference state
+set points [nisku::model::sweep $model $codes]
+dict for {bit worst} [nisku::model::bit_band_errors $points] {
+    lassign $worst error frequency
+    puts [format "bit${bit}_band_err_deg = %.4f" $error]
+    puts [format "bit${bit}_band_err_at_ghz = %.2f" [expr {$frequency / 1e9}]]
+}
+lassign [nisku::model::band_step_extremes $points 90] least greatest
+puts [format "bit90_band_min_deg = %.4f" $least]
+puts [format "bit90_band_max_deg = %.4f" $greatest]
 
 # the 90 degree bit alone against its ideal curves
 set ladder [nisku::band::steps [nisku::sparams::read_file [file join $directory ideal_reference.txt]] \

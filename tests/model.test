@@ -245,22 +245,48 @@ test file-bad-entry "a bad entry fails before the file is read" -body {
     nisku::model::add_file {} 90 0 5 [file join $::cases model_no_such_file.txt]
 } -returnCodes error -match glob -result "*code '5' is not 0 to 3"
 
-test chain-order "bits cascade as 11 180 45 90 22 from rfin" -body {
-    set table [model_table lumpy_bit]
-    set codes {180 2 90 0 45 3 22 1 11 2}
-    set state 21
-    set stages {}
-    foreach order {{11 180 45 90 22} {180 90 45 22 11}} {
-        dict set stages $order [lmap bit $order {
+# each order cascades its own stages, so two orders of unequal bits give two chains
+set top_order [nisku::model::order]
+foreach order {{11 180 45 90 22} {180 90 45 22 11}} {
+    test chain-order-[join $order -] "bits cascade as [join $order { }] from rfin" -setup {
+        nisku::model::set_order $order
+    } -body {
+        set table [model_table lumpy_bit]
+        set codes {180 2 90 0 45 3 22 1 11 2}
+        set state 21
+        set stages [lmap bit $order {
             set weight [dict get {180 16 90 8 45 4 22 2 11 1} $bit]
             lumpy_bit $bit [expr {($state & $weight) != 0}] [dict get $codes $bit] 12e9
         }]
-    }
-    set chain [nisku::model::chain_s $table 12e9 $state $codes]
-    list [same_two_port [nisku::model::cascade [dict get $stages {11 180 45 90 22}]] $chain] \
-        [same_two_port [nisku::model::cascade [dict get $stages {180 90 45 22 11}]] $chain 1e-4] \
-        [dict get $chain frequency]
-} -result {1 0 12e9}
+        set chain [nisku::model::chain_s $table 12e9 $state $codes]
+        nisku::model::set_order [lreverse $order]
+        set other [nisku::model::chain_s $table 12e9 $state $codes]
+        list [same_two_port [nisku::model::cascade $stages] $chain] [same_two_port $chain $other 1e-4] \
+            [dict get $chain frequency]
+    } -cleanup {
+        nisku::model::set_order $top_order
+    } -result {1 0 12e9}
+}
+
+test order-top "the model cascades in the order of spice/nisku.spice" -body {
+    expr {$top_order eq [nisku::model::netlist_order [file join $::project_root spice nisku.spice]]}
+} -result 1
+
+test order-read "bits read from the top level in its order" -body {
+    nisku::model::netlist_order [file join $::cases top_order.spice]
+} -result {22 90 11 180 45}
+
+test order-missing-bit "a top level without the 90 degree bit fails" -body {
+    nisku::model::netlist_order [file join $::cases top_order_missing_bit.spice]
+} -returnCodes error -match glob -result "chain order '22 11 180 45' is not*"
+
+test order-no-top "a file without the nisku subcircuit fails" -body {
+    nisku::model::netlist_order [file join $::cases leaf_good.spice]
+} -returnCodes error -match glob -result "*no subcircuit nisku"
+
+test order-twice "a bit twice fails" -body {
+    nisku::model::set_order {180 90 45 22 22}
+} -returnCodes error -match glob -result "chain order '180 90 45 22 22' is not*"
 
 test chain-rows "32 rows, each the chain at its state, accepted by the chain summary" -body {
     set table [model_table lumpy_bit]
@@ -382,6 +408,31 @@ test sweep-1 "figures at every grid frequency" -body {
 } -result [list 121 12000000000 [format %.4f [expr {11.25 / 11.0 * sqrt(336.0)}]] \
     [format %.4f [expr {11.25 * 31 / 11.0}]] [format %.4f [expr {11.25 * 31 / 11.0}]] 1]
 
+# true time delay bits: the step of each bit is its nominal times f / center
+foreach {name center bit frequency} {
+    high 11e9 180 15000000000
+    low 14e9 180 9000000000
+} {
+    test bit-band-$name "largest single-bit error over the band, worst at the $name end" -body {
+        set points [nisku::model::sweep [model_table [list delay_bit $center] [nisku::model::grid]] [ones]]
+        lassign [dict get [nisku::model::bit_band_errors $points] $bit] error at
+        list [format %.3f $error] $at
+    } -result [list [format %.3f [expr {180.0 * ($frequency / $center - 1.0)}]] $frequency]
+}
+
+test band-steps "least and greatest 90 degree step over the band" -body {
+    set points [nisku::model::sweep [model_table {delay_bit 11e9} [nisku::model::grid]] [ones]]
+    lmap step [nisku::model::band_step_extremes $points 90] {format %.3f $step}
+} -result [list [format %.3f [expr {90.0 * 9.0 / 11.0}]] [format %.3f [expr {90.0 * 15.0 / 11.0}]]]
+
+test band-steps-empty "no sweep points fail" -body {
+    nisku::model::band_step_extremes {} 90
+} -returnCodes error -result "no sweep points"
+
+test bit-band-empty "no sweep points fail" -body {
+    nisku::model::bit_band_errors {}
+} -returnCodes error -result "no sweep points"
+
 # per bit |S11| |S21| |S12| |S22|, the 180 degree bit reflecting more at rfin when delayed
 # and the 90 degree bit more at rfout
 proc reflecting_bit {bit state code frequency} {
@@ -398,7 +449,9 @@ proc reflecting_bit {bit state code frequency} {
     dict create s11 [phasor $input 70.0] s21 [phasor $through -40.0] s12 [phasor $back -40.0] s22 [phasor $output -130.0]
 }
 
-test bound-1 "in-phase return-loss bound by hand" -body {
+test bound-1 "in-phase return-loss bound by hand" -setup {
+    nisku::model::set_order {11 180 45 90 22}
+} -body {
     set bound [nisku::model::return_loss_bound [model_table reflecting_bit] 12e9 [ones]]
     set input [expr {0.05 + 0.81 * 0.2 + 0.81 * 0.64 * 0.02 + 0.81 * 0.64 * 0.9025 * 0.04
         + 0.81 * 0.64 * 0.9025 * 0.7225 * 0.03}]
@@ -406,6 +459,8 @@ test bound-1 "in-phase return-loss bound by hand" -body {
         + 0.9025 * 0.64 * 0.81 * 0.5625 * 0.06}]
     list [format %.4f [dict get $bound rl_in_bound_db]] [format %.4f [dict get $bound rl_out_bound_db]] \
         [format %.4f [expr {-20.0 * log10($input)}]] [format %.4f [expr {-20.0 * log10($output)}]]
+} -cleanup {
+    nisku::model::set_order $top_order
 } -result {11.9988 10.2262 11.9988 10.2262}
 
 test bound-matched "matched bits have no bound" -body {

@@ -3,14 +3,14 @@
 Nisku is a 5-bit passive phase shifter IP for the receive channel of a Ku-band phased-array satellite terminal. It sets 32 states in steps of 11.25 degrees at 12 GHz between 50 ohm ports, on IHP SG13G2 with sg13_lv_nmos switches, from a 1.08 to 1.32 V supply over -40 to 85 C. It draws only leakage. Every bit is a passive network selected by nMOS switches, driven by complementary CMOS inverters, and every bit's main capacitor carries a 2-bit switched cap_cmim trim on static pins.
 
 ```
-          phase11   phase180   phase45    phase90   phase22
-             |         |         |           |         |
-  rfin --> bit11 --> bit180 --> bit45 --> bit90 --> bit22 --> rfout
-             |         |         |           |         |
-        trim11_1:0  trim180_1:0 ...                  trim22_1:0
+          phase45   phase180   phase22   phase11   phase90
+             |         |          |         |         |
+  rfin --> bit45 --> bit180 --> bit22 --> bit11 --> bit90 --> rfout
+             |         |          |         |         |
+        trim45_1:0  trim180_1:0  ...                 trim90_1:0
 ```
 
-The 90 degree bit is a shunt parallel resonator (a shorted stub with a capacitor) switched against a quarter-wave line. The 180 degree bit switches a high-pass T against a low-pass T between two SPDTs. The 45, 22.5 and 11.25 degree bits are bridged-T cells. The bridged-T bits, which match best, sit at the ports. A bit's control pin high selects its delayed state, and the state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11.
+The 90 degree bit is a shunt parallel resonator (a shorted stub with a capacitor) switched against a quarter-wave line. The 180 degree bit switches a high-pass T against a low-pass T between two SPDTs. The 45, 22.5 and 11.25 degree bits are bridged-T cells. The chain order was chosen with the model over all 120 orders, for the least rms phase error from 9 to 15 GHz at the corner passives with the 90 degree step kept clear of its band limits (doc/design_review.rst, Chain order). A bit's control pin high selects its delayed state, and the state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11.
 
 ## Results
 
