@@ -92,4 +92,4 @@ plots:
 	rm -rf build/plots/model_schematic
 	$(SIGNOFF) sim signoff/nisku.toml model --corner tt --schematic --samples 0 --at schematic_cores=1 --out build/plots/model_schematic
 	$(TCLSH) tcl/plot_data.tcl
-	for plot in phases losses bit90 mismatch; do gnuplot plots/$$plot.gp || exit 1; done
+	for plot in phases losses bit90 mismatch bit_errors; do gnuplot plots/$$plot.gp || exit 1; done

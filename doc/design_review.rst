@@ -329,3 +329,51 @@ Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.
      - The gate resistor of the 180 degree core's input high-pass switches is tied to c instead of cb, so those switches close with the low-pass path.
      - Worst state error 1.06 and 71.08 degrees, the 180 degree step 179.14 and 250.56 degrees, input return loss 21.4 and 1.8 dB, insertion loss 8.4 and 27.9 dB.
      - rms phase error over the band after the model's trim 23.15 and 62.94 degrees, in-phase input return-loss bound 18.2 and 1.2 dB.
+
+Chain order
+-----------
+
+Before any bit was refitted for the band, ``make order`` cascaded the S-parameter tables of the five bits in all 120 orders on the model. It ran once on the bits as built at that time (the one-T 180 degree bit, each bit simulated alone by the model bench at tt, ss_hot, ss_cold and ff_cold, 90 and 45 degree cores extracted), and once on ideal networks at the typical cmim and with every capacitor scaled by 1.1 (slow) and 0.9 (fast). The ideal networks have ideal switches as separate paths, inductors and lines with a Q of 15, the 90 degree bit from the broadband condition at Zp = Z0 against six 15 degree line sections, the 180 degree bit as two T sections a path centred at 11.6 GHz, and the bridged-T bits from their formulas. Each ideal bit's main capacitor takes four trim codes of 0.97 to 1.03 times its value. In every order the model's 12 GHz trim picks the codes, and the worst rms phase error over 9 to 15 GHz and the 90 degree step over all 16 states of the other bits are taken.
+
+An order is eligible when the 90 degree step stays 3 degrees inside 80 to 100 degrees with the built bits at all four corners, and inside 80 to 100 degrees with the ideal networks. No order keeps 3 degrees with the ideal networks at the fast cmim, because the ideal 90 degree bit alone reaches 99 degrees at 15 GHz there. Eligible orders rank by the worst band rms of the three ideal cases, differences under 0.1 degree counting as ties, then by the worst band rms of the built bits, then with a bridged-T bit at rfin. Twenty of the 120 orders are eligible. An order and its mirror give the same band rms to within 0.01 degree.
+
+.. list-table:: Band rms after trim (deg) and the 90 degree step over the band (deg), ``make order`` on the bits of commit 8611300
+   :header-rows: 1
+
+   * - Order from rfin
+     - Ideal, typical, slow and fast cmim
+     - Built bits, tt, ss_hot, ss_cold, ff_cold
+     - 90 degree step, ideal
+     - 90 degree step, built
+   * - 45, 180, 22.5, 11.25, 90 (chosen)
+     - 6.01, 6.05, 7.00
+     - 22.18, 22.80, 23.16, 18.80
+     - 85.6 to 99.2
+     - 88.1 to 95.0
+   * - 90, 11.25, 22.5, 180, 45 (its mirror)
+     - 6.01, 6.05, 7.00
+     - 22.18, 22.81, 23.16, 18.80
+     - 85.6 to 99.2
+     - 88.1 to 95.0
+   * - 45, 180, 11.25, 22.5, 90
+     - 6.03, 6.07, 6.99
+     - 22.56, 23.33, 23.54, 19.14
+     - 85.6 to 99.2
+     - 86.9 to 94.7
+   * - 45, 180, 22.5, 90, 11.25
+     - 6.14, 6.21, 7.27
+     - 23.45, 23.97, 24.50, 19.74
+     - 85.1 to 99.7
+     - 84.3 to 95.1
+   * - 11.25, 45, 90, 180, 22.5 (named in the plan)
+     - 7.68, 9.17, 6.67
+     - 22.79, 23.38, 23.73, 19.39
+     - 84.1 to 99.1
+     - 82.3 to 98.6
+   * - 11.25, 180, 45, 90, 22.5 (the order before)
+     - 9.66, 12.25, 7.74
+     - 23.15, 24.15, 24.03, 19.81
+     - 82.2 to 99.8
+     - 84.6 to 96.0
+
+The chosen order puts the two-T 180 degree bit between the 45 and 22.5 degree bits and the 90 degree bit at rfout, away from the 45 degree bit, whose reflections the plan's review found to load it most. The plan's order is not eligible, because the built bits take the 90 degree step to 82.3 degrees at ff_cold. The order is read by the model from spice/nisku.spice, so the model and the netlist cannot drift apart (tests/model.test, order-top). The built bits' figures are dominated by the one-T 180 degree bit and fall once the bits are refitted (Band redesign).

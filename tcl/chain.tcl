@@ -128,6 +128,20 @@ proc nisku::chain::band_worst {band} {
     return $worst
 }
 
+# the points of a band from low to high, ends included
+proc nisku::chain::band_within {band low high} {
+    set kept {}
+    foreach {frequency figures} $band {
+        if {[nisku::band::in_band $frequency $low $high]} {
+            lappend kept $frequency $figures
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "no frequency between $low and $high Hz"
+    }
+    return $kept
+}
+
 # relative phase of each state, unwrapped onto its nominal, for plots
 proc nisku::chain::relative_phases {figures} {
     set phases {}

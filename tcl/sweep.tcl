@@ -31,8 +31,9 @@ foreach corner $corners {
     dict set results $corner model [nisku::bench::read_printed [file join $top model spec model $corner command.log]]
 }
 
-# one table beside the model's figures
+# one table a band, the first beside the model's figures
 set handle [open [file join $top sweep.txt] w]
+puts $handle "9 to 15 GHz"
 puts $handle [format "%-8s %-11s %9s %7s %9s %8s %8s %8s %8s %-11s %9s %7s" corner codes rms_deg at_ghz \
     worst_deg il_db amp_db rl_in_db rl_out_db model_codes model_deg at_ghz]
 dict for {corner result} $results {
@@ -48,6 +49,25 @@ dict for {corner result} $results {
         [dict get $sweep worst_state_band_max_deg] [dict get $sweep il_band_max_db] \
         [dict get $sweep rms_amp_band_max_db] [dict get $sweep rl_in_band_min_db] [dict get $sweep rl_out_band_min_db] \
         [join $model_codes ,] [dict get $model rms_phase_band_deg] [dict get $model rms_phase_band_at_ghz]]
+}
+puts $handle "\n10.7 to 12.75 GHz"
+puts $handle [format "%-8s %9s %9s %8s %8s %8s %8s" corner rms_deg worst_deg il_db amp_db rl_in_db rl_out_db]
+dict for {corner result} $results {
+    set sweep [dict get $result sweep]
+    puts $handle [format "%-8s %9.2f %9.2f %8.2f %8.2f %8.2f %8.2f" $corner \
+        [dict get $sweep rms_phase_receive_max_deg] [dict get $sweep worst_state_receive_max_deg] \
+        [dict get $sweep il_receive_max_db] [dict get $sweep rms_amp_receive_max_db] \
+        [dict get $sweep rl_in_receive_min_db] [dict get $sweep rl_out_receive_min_db]]
+}
+puts $handle "\nbit step errors of the model after trim, largest from 9 to 15 GHz (deg)"
+puts $handle [format "%-8s %9s %9s %9s %9s %9s" corner bit180 bit90 bit45 bit22 bit11]
+dict for {corner result} $results {
+    set model [dict get $result model]
+    set line [format %-8s $corner]
+    foreach bit {180 90 45 22 11} {
+        append line [format " %9.2f" [dict get $model bit${bit}_band_err_deg]]
+    }
+    puts $handle $line
 }
 close $handle
 puts [nisku::files::read_text [file join $top sweep.txt] "sweep table"]

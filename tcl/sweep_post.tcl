@@ -12,6 +12,15 @@ puts [format "rms_amp_band_max_db = %.4f" [dict get $worst rms_amp_db]]
 puts [format "rl_in_band_min_db = %.4f" [dict get $worst rl_in_min_db]]
 puts [format "rl_out_band_min_db = %.4f" [dict get $worst rl_out_min_db]]
 
+# the terminal's receive band
+set receive [nisku::chain::band_worst [nisku::chain::band_within $band 10.7e9 12.75e9]]
+puts [format "rms_phase_receive_max_deg = %.4f" [dict get $receive rms_phase_deg]]
+puts [format "worst_state_receive_max_deg = %.4f" [dict get $receive worst_state_err_deg]]
+puts [format "il_receive_max_db = %.4f" [dict get $receive il_max_db]]
+puts [format "rms_amp_receive_max_db = %.4f" [dict get $receive rms_amp_db]]
+puts [format "rl_in_receive_min_db = %.4f" [dict get $receive rl_in_min_db]]
+puts [format "rl_out_receive_min_db = %.4f" [dict get $receive rl_out_min_db]]
+
 # curves for the datasheet plots
 set figures_file [open [file join $directory sweep_figures.txt] w]
 set phases_file [open [file join $directory sweep_phases.txt] w]

@@ -106,4 +106,18 @@ test band-5 "an empty band fails" -body {
     nisku::chain::band_worst {}
 } -returnCodes error -result "no frequencies in the band"
 
+test band-within "the worst of a part of the band, with the worse end outside it and then inside it" -body {
+    set result {}
+    foreach first_worse {1 0} {
+        set band [nisku::chain::band [synthetic_band $first_worse]]
+        set kept [nisku::chain::band_within $band 10e9 15e9]
+        lappend result [lindex $kept 0] [format %.3f [dict get [nisku::chain::band_worst $kept] worst_state_err_deg]]
+    }
+    return $result
+} -result {15e9 3.000 15e9 6.000}
+
+test band-within-none "no frequency in range fails" -body {
+    nisku::chain::band_within [nisku::chain::band [synthetic_band 1]] 10e9 12e9
+} -returnCodes error -result "no frequency between 10e9 and 12e9 Hz"
+
 cleanupTests
