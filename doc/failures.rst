@@ -139,6 +139,20 @@ Model and sweeps
 Schematic model run without wire loads
    ``signoff sim signoff/nisku.toml model --schematic --at schematic_cores=1`` gave a 90 degree step of 92.48 degrees at tt and code 2 for the bit alone, against 89.91 degrees from the cores bench on the same schematic with its wire loads. signoff puts a parameter set with --at into $SIGNOFF_HEADER, and the command benches included the header before their own ``.param schematic_cores=0``, which won. The model and trim benches now include the header last in every deck. The schematic model run then gives 89.91 degrees, and the values of ``signoff run`` are unchanged, because no parameter is set there.
 
+Band redesign
+-------------
+
+These entries were met while the bits were refitted for 9 to 15 GHz. Each bit was simulated alone between 50 ohm ports from 9 to 15 GHz at the four corners, the 45 degree bit on its extracted core (from a copy of the extraction edited to the new unit count until the core was redrawn), the others on their schematics with wire loads.
+
+45 degree bit on its old drawn core
+   The first refit kept the drawn core and erred +4.33 degrees at 15 GHz (ss_cold, code 1), and its delayed state returned 19.6, 20.4 and 21.2 dB at ss_hot code 3, ss_cold code 3 and ff_cold code 0. Q1's off capacitance and 17 fF of wiring between in and out steepen the delayed state's phase, which the arm of the formula does not match, and the 2.7 um units stepped 1.9 degrees a code. L1, L2 and the port sections alone gave at best 1.5 degrees of flatness with 17 dB of return loss. The arm capacitor is now five 4 um units (about 285 fF on m, a third above 2 L1/Z0^2), the main capacitor and trim are 23 equal 2 um units (about 1.1 degrees a code), L1 is 266.3 pH, L2 0.617 nH and the port sections 61 pH.
+
+22.5 and 11.25 degree bits at their first values
+   The 22.5 degree bit erred +2.05 degrees at ss_hot and returned 22.9 dB in its delayed state, and the 11.25 degree bit returned 21.9 dB in its delayed state at ss_hot, code 3. Both arms were resized with the step's flatness and the return loss together (13 and 3 units on m, L2 of 1.199 and 2.501 nH), with their capacitors in one unit size a core.
+
+Wider bypass switch
+   A 140 um Q1 in the 22.5 degree bit lost 1.44 dB in the reference state at ss_hot against 1.42 dB at 100 um. In the RF model each side of an on switch carries junction conductance that grows with width (about 0.6 mS for 100 um), so widening Q1 past about 100 um trades on-resistance for that loss. Q1 stays near its least-loss width.
+
 Open budgets
 ------------
 

@@ -3,15 +3,15 @@ xcore core_in core_out t m c cb trim_1 trim_0 vss bit45_core
 xdriver phase c cb vdd vss driver
 
 * port sections
-* 130 pH, above the 85 pH that makes a 50 ohm section of q1's 34 fF, because it holds down the 90 degree
-* step at 15 GHz in the chain and lifts the extracted bit's worst return loss from 22.8 to 25.6 dB
-xport_in in core_in inductor l=130p
-xport_out core_out out inductor l=130p
+* 61 pH, below the 85 pH that makes a 50 ohm section of q1's 34 fF, because with the larger arm 100 pH or
+* more took the return loss below 23 dB at the end codes
+xport_in in core_in inductor l=61p
+xport_out core_out out inductor l=61p
 
 * t section and shunt arm
-xl1in core_in t inductor l=274.7p  ; z0 tan(phi/2)/w0
-xl1out t core_out inductor l=274.7p
-xl2 m vss inductor l=0.8n  ; 1/(w0^2 c3), so the arm is open at 12 GHz in the reference state
+xl1in core_in t inductor l=266.3p  ; 3 % below z0 tan(phi/2)/w0, since q1's off capacitance lengthens the t
+xl1out t core_out inductor l=266.3p
+xl2 m vss inductor l=0.617n  ; resonates with the 285 fF on m at 12 GHz, so the arm is open in the reference state
 
 * wire loads of the drawn core, taken from its extraction
 * the benches set wire=0 where the extracted core itself is simulated

@@ -37,43 +37,53 @@ xq3_15 m gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xrg3 gate3 c vss rhigh w=0.5u l=5u
 
 * main capacitor
-* thirteen of the sixteen equal units, so that the main capacitor and the trim draw as one 4 by 4 array
-xc2_0 t m cap_cmim w=2.7u l=2.7u  ; 10.9 fF
-xc2_1 t m cap_cmim w=2.7u l=2.7u
-xc2_2 t m cap_cmim w=2.7u l=2.7u
-xc2_3 t m cap_cmim w=2.7u l=2.7u
-xc2_4 t m cap_cmim w=2.7u l=2.7u
-xc2_5 t m cap_cmim w=2.7u l=2.7u
-xc2_6 t m cap_cmim w=2.7u l=2.7u
-xc2_7 t m cap_cmim w=2.7u l=2.7u
-xc2_8 t m cap_cmim w=2.7u l=2.7u
-xc2_9 t m cap_cmim w=2.7u l=2.7u
-xc2_10 t m cap_cmim w=2.7u l=2.7u
-xc2_11 t m cap_cmim w=2.7u l=2.7u
-xc2_12 t m cap_cmim w=2.7u l=2.7u
+* twenty of the twenty-three equal 2 um units, so that the main capacitor and the trim draw as one array.
+* the small unit keeps a code near 1.1 degrees, because 2.7 um units stepped 1.9 degrees and took the
+* delayed state's return loss below 23 dB at the end codes
+xc2_0 t m cap_cmim w=2.0u l=2.0u  ; 6.3 fF
+xc2_1 t m cap_cmim w=2.0u l=2.0u
+xc2_2 t m cap_cmim w=2.0u l=2.0u
+xc2_3 t m cap_cmim w=2.0u l=2.0u
+xc2_4 t m cap_cmim w=2.0u l=2.0u
+xc2_5 t m cap_cmim w=2.0u l=2.0u
+xc2_6 t m cap_cmim w=2.0u l=2.0u
+xc2_7 t m cap_cmim w=2.0u l=2.0u
+xc2_8 t m cap_cmim w=2.0u l=2.0u
+xc2_9 t m cap_cmim w=2.0u l=2.0u
+xc2_10 t m cap_cmim w=2.0u l=2.0u
+xc2_11 t m cap_cmim w=2.0u l=2.0u
+xc2_12 t m cap_cmim w=2.0u l=2.0u
+xc2_13 t m cap_cmim w=2.0u l=2.0u
+xc2_14 t m cap_cmim w=2.0u l=2.0u
+xc2_15 t m cap_cmim w=2.0u l=2.0u
+xc2_16 t m cap_cmim w=2.0u l=2.0u
+xc2_17 t m cap_cmim w=2.0u l=2.0u
+xc2_18 t m cap_cmim w=2.0u l=2.0u
+xc2_19 t m cap_cmim w=2.0u l=2.0u
 
 * trim units
 * the units sit across q2 like the main capacitor, so q2 shorts them in the reference state and a code
 * moves only the delayed state.
-xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; one unit, about 1.5 degrees a code
+xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1  ; one unit, about 1.1 degrees a code
 xrgt0 gate_trim0 trim_0 vss rhigh w=0.5u l=5u
-xct0 unit0 m cap_cmim w=2.7u l=2.7u
+xct0 unit0 m cap_cmim w=2.0u l=2.0u
 xrt0 unit0 vss vss rhigh w=0.5u l=5u
 xs1_0 t gate_trim1 unit1 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xs1_1 t gate_trim1 unit1 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 xrgt1 gate_trim1 trim_1 vss rhigh w=0.5u l=5u
-xct1_0 unit1 m cap_cmim w=2.7u l=2.7u
-xct1_1 unit1 m cap_cmim w=2.7u l=2.7u
+xct1_0 unit1 m cap_cmim w=2.0u l=2.0u
+xct1_1 unit1 m cap_cmim w=2.0u l=2.0u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
 
 * arm capacitor
-* with the off capacitance of q3 and the estimated wiring it makes c3 = 2 l1/z0^2 (219.7 fF). the drawn core
-* puts about 32 fF more on m, and l2 stays at 0.8 nH because tuning it to that raised the step by 3.3 degrees
-* and cost the delayed match at ss_hot
+* with the off capacitance of q3 and the wiring the node m holds about 285 fF, a third above 2 l1/z0^2
+* (213 fF). q1's off capacitance and its 17 fF of wiring across the t steepen the delayed state's phase,
+* and the larger arm steepens the reference state to match.
 xc3_0 m vss cap_cmim w=4.0u l=4.0u  ; 24 fF
 xc3_1 m vss cap_cmim w=4.0u l=4.0u
 xc3_2 m vss cap_cmim w=4.0u l=4.0u
 xc3_3 m vss cap_cmim w=4.0u l=4.0u
+xc3_4 m vss cap_cmim w=4.0u l=4.0u
 
 * dc return of in, t and out
 xrt t vss vss rhigh w=0.5u l=5u
