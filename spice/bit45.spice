@@ -15,10 +15,10 @@ xl2 m vss inductor l=0.617n  ; resonates with the 285 fF on m at 12 GHz, so the 
 
 * wire loads of the drawn core, taken from its extraction
 * the benches set wire=0 where the extracted core itself is simulated
-cwire_m m vss {wire*40f}  ; mostly drain to source along the fingers of q3
+cwire_m m vss {wire*42f}  ; mostly drain to source along the fingers of q3
 cwire_q1 core_in core_out {wire*17f}
-cwire_arm t m {wire*11.2f}
-cwire_t t vss {wire*4.2f}
+cwire_arm t m {wire*17f}  ; the t strips of the taller array over the plate on m
+cwire_t t vss {wire*4.8f}
 cwire_in core_in vss {wire*2.8f}
 cwire_out core_out vss {wire*2.3f}
 .ends

@@ -33,7 +33,8 @@ proc permutations {items} {
     return $result
 }
 
-# band rms after the model's trim and the 90 degree step over the other bits' states, one line an order
+# band rms after the model's trim, and the 90 degree step over the other bits' states at the default
+# codes as the bit90 bench takes it, one line an order
 proc evaluate {directory defaults} {
     set table [read_table $directory]
     foreach order [permutations [nisku::trim::bits]] {
@@ -41,7 +42,7 @@ proc evaluate {directory defaults} {
         set codes [dict get [nisku::model::trim $table $defaults] codes]
         set points [nisku::model::sweep $table $codes]
         set rms [nisku::figures::max_of [lmap point $points {dict get $point rms_phase_deg}]]
-        lassign [nisku::model::band_step_extremes $points 90] least greatest
+        lassign [nisku::model::band_step_extremes [nisku::model::sweep $table $defaults] 90] least greatest
         puts [format "%s | %.4f %.4f %.4f | %s" [join $order ,] $rms $least $greatest [join [dict values $codes] ,]]
     }
 }
@@ -52,10 +53,11 @@ if {[lindex $argv 0] eq "evaluate"} {
 }
 
 # ideal networks: switches as separate paths, inductors and lines with a Q of 15, every capacitor
-# scaled by the cmim corner and the main one by its trim code in steps of 2 percent
+# scaled by the cmim corner and the main one by its trim code, whose four codes span the corners'
+# 10 percent in steps of 6 percent
 proc ideal_deck {root bit scale} {
     global pi w0
-    set trim "(0.97+0.02*code)"
+    set trim "(0.91+0.06*code)"
     set lines [list "nisku order study, ideal $bit degree bit, capacitors x$scale" \
         ".include [file join $root spice inductor.spice]" \
         ".include [file join $root spice line.spice]" \
@@ -149,7 +151,7 @@ foreach {name scale} {ideal_tt 1.0 ideal_slow_cmim 1.1 ideal_fast_cmim 0.9} {
         }
         nisku::bench::run_deck $directory bit$bit [ideal_deck $root $bit $scale] $commands
     }
-    lappend cases $name $directory {180 1 90 1 45 1 22 1 11 1}
+    lappend cases $name $directory {180 2 90 2 45 2 22 2 11 2}
 }
 
 # the present bits at each corner, from the model bench's block runs
@@ -181,10 +183,12 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
     }
 }
 
-# eligible orders keep the 90 degree step 3 degrees inside 80 to 100 with the present bits at every
-# corner, and inside 80 to 100 with the ideal networks. They rank by the worst band rms of the three
-# ideal cases, within 0.1 degree as a tie, then by the worst of the present bits at the four corners,
-# then with a bridged-t bit at rfin.
+# eligible orders keep the 90 degree step 3 degrees inside 80 to 100 at the default codes with the
+# bits of the tree at every corner. No order can keep it with the ideal networks, whose 90 degree
+# step spreads over more than 14 degrees across the cmim corners, so they only rank: by the worst band
+# rms of the three ideal cases, within 0.1 degree as a tie, then by the worst of the built bits at the
+# four corners, then with a bridged-t bit at rfin. An order and its mirror tie on ideal networks,
+# because every ideal bit is symmetric.
 set names [lmap {name directory codes} $cases {set name}]
 set ideal {ideal_tt ideal_slow_cmim ideal_fast_cmim}
 set present {tt ss_hot ss_cold ff_cold}
@@ -193,15 +197,11 @@ dict for {order entries} $results {
     if {[dict size $entries] != [llength $names]} {
         error "order $order was not evaluated in every case"
     }
-    set eligible 1
     set worst_ideal 0.0
     foreach name $ideal {
-        lassign [dict get $entries $name] rms least greatest
-        set worst_ideal [expr {max($worst_ideal, $rms)}]
-        if {$least < 80.0 || $greatest > 100.0} {
-            set eligible 0
-        }
+        set worst_ideal [expr {max($worst_ideal, [lindex [dict get $entries $name] 0])}]
     }
+    set eligible 1
     set worst_present 0.0
     foreach name $present {
         lassign [dict get $entries $name] rms least greatest
