@@ -153,6 +153,18 @@ These entries were met while the bits were refitted for 9 to 15 GHz. Each bit wa
 Wider bypass switch
    A 140 um Q1 in the 22.5 degree bit lost 1.44 dB in the reference state at ss_hot against 1.42 dB at 100 um. In the RF model each side of an on switch carries junction conductance that grows with width (about 0.6 mS for 100 um), so widening Q1 past about 100 um trades on-resistance for that loss. Q1 stays near its least-loss width.
 
+Two T sections a path for the 180 degree bit
+   Ideal two-T paths centred at 11.6 GHz with a Q of 15 err up to 10.3 degrees at the band edges over the three cmim corners, and three-T paths 9.1 degrees. A first two-T cut with its switches erred 10.20 degrees at 15 GHz at ss_hot. The capacitor corner tilts the U-shaped error by about 2.5 degrees on top of its width. Each path now has three T sections, fitted with the switches for a flat step at all three cmim corners (7.53 degrees worst at the nearest code, bit alone).
+
+Reference-state match of the three-T 180 degree bit
+   The high-pass path returns only 13.2 to 14.4 dB at 9 GHz, against 24 to 31 dB for the ideal networks, because its outer arms take up about 64 fF of switch capacitance at each port. Weighting the band return loss in the fit did not lift it above 14 dB and cost flatness, and a 25 dB aim at 12 GHz raised the band error to 9.5 to 10 degrees. The bit keeps 23.1 to 25.2 dB at 12 GHz, and its edge match is left as it is.
+
+Loss of the 180 degree bit at ss_hot
+   The bit loses 3.37 dB (reference) and 3.45 dB (delayed) at ss_hot, against a budget of 3.3 dB. Two series switches alone lose at least 2.28 dB there at any width, and the Q of 15 ladders add about 0.6 dB. Switches of 90 to 100 um save 0.1 to 0.2 dB but cost 2 to 2.5 degrees of band error, so they stay at 80 um. The one-T bit lost 3.61 and 3.73 dB at the same corner.
+
+Floating nodes in a level
+   Wire loads written in the level on the trim plates, which exist only inside the core, made floating nodes, and ngspice spent almost 9 minutes in gmin stepping on one deck. The trim plates' share of the wire load now sits on lm2, where their bottom plates face.
+
 Open budgets
 ------------
 
