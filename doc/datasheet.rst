@@ -10,11 +10,11 @@ Block diagram
 
 ::
 
-             phase45   phase180   phase22   phase11   phase90
-                |         |          |         |         |
-     rfin --> bit45 --> bit180 --> bit22 --> bit11 --> bit90 --> rfout
-                |         |          |         |         |
-           trim45_1:0 trim180_1:0 trim22_1:0 trim11_1:0 trim90_1:0
+             phase22   phase11   phase90   phase180   phase45
+                |         |         |          |         |
+     rfin --> bit22 --> bit11 --> bit90 --> bit180 --> bit45 --> rfout
+                |         |         |          |         |
+           trim22_1:0              ...              trim45_1:0
 
 .. list-table::
    :header-rows: 1

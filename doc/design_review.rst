@@ -377,3 +377,81 @@ An order is eligible when the 90 degree step stays 3 degrees inside 80 to 100 de
      - 84.6 to 96.0
 
 The chosen order puts the two-T 180 degree bit between the 45 and 22.5 degree bits and the 90 degree bit at rfout, away from the 45 degree bit, whose reflections the plan's review found to load it most. The plan's order is not eligible, because the built bits take the 90 degree step to 82.3 degrees at ff_cold. The order is read by the model from spice/nisku.spice, so the model and the netlist cannot drift apart (tests/model.test, order-top). The built bits' figures are dominated by the one-T 180 degree bit and fall once the bits are refitted (Band redesign).
+
+The order was reviewed before the bits were refitted by one fresh reviewer, who got only the specification, the plan and a description of the order study, and worked with ideal two-port cascades of its own. It found no fault that blocks a specification row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 28 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Run or test, and result
+   * - O1
+     - The study judged the 90 degree step after the model's trim, while the band rows and the bit90 bench take it at the default codes. Before trim the chosen order reaches 99.98 degrees at 9 GHz with the ideal networks at the fast cmim, and every order spreads the step over at least 14.4 degrees across the three cmim scalings, more than the 14 degrees that 3 degrees of margin to 80 and 100 allow.
+     - B
+     - The study now takes the 90 degree step at the default codes. Eligibility is judged on the built bits at the four corners, which carry the real capacitance spread of the resonator (mostly switch junctions, which track the line ends); the ideal networks only rank.
+     - ``make order`` on the refitted bits (below), and the bit90 rows of ``signoff run`` at every corner.
+   * - O2
+     - The ranking measures only the loading between bits, since each bit's own error adds up to the same band worst in every order. The chosen order's lead comes from a loading term of -4.7 degrees at 15 GHz that cancels part of the 180 degree bit's edge error, and it drops to 25th of 60 orders if the 45 degree bit's C3 is halved, or to 17th with 10 degrees of 50 ohm line at every joint.
+     - B
+     - The study was run again on the refitted bits at the four corners before the order was kept (below). Lines between the bits are not modelled, because no joint is drawn yet. The ranking on a sweep of joint length stays open until the bits are placed.
+     - ``make order`` on the refitted bits.
+   * - O3
+     - The ideal trim of 2 percent a code ran out at the cmim corners, so four of five bits sat at an end code and the fast-cmim column carried a 12 GHz residual of 3.1 degrees.
+     - C
+     - The ideal codes span 0.91 to 1.09 of the main capacitor in steps of 6 percent.
+     - ``make order``.
+   * - O4
+     - The plan budgets the band at 15 GHz only, with a loading allowance of 3.2 degrees, while in the new order the worst frequency is 9 GHz at tt and at the fast cmim, and the loading is a signed term of -4.7 to -6.6 degrees in the worst states.
+     - C
+     - The band figures are printed per corner with the frequency of the worst rms and each bit's largest error with its frequency (model bench, ``make sweep``).
+     - Model bench in ``signoff run``: bit180_band_err_deg and the others with their frequencies.
+   * - O5
+     - The chosen order and the next differ by 0.01 degree on the ideal networks and were separated by the built bits of the one-T 180 degree bit, and every ideal order ties with its mirror.
+     - C
+     - The tie and the mirror symmetry are stated in the method, and the order is decided on the refitted bits.
+     - ``make order`` on the refitted bits.
+
+``make order`` was run again once the bits were refitted (the three-T 180 degree bit, the refitted bridged-T bits and the redrawn 45 degree core), with the 90 degree step at the default codes and the ideal trim over 0.91 to 1.09. One hundred orders are eligible. The bits of the design now set the ranking, and the ideal networks break its ties: eligible orders rank by the worst band rms of the built bits over the four corners (within 0.1 degree a tie), then by the worst of the three ideal cases, then with a bridged-T bit at rfin, then by name. The order of the first study (45, 180, 22.5, 11.25, 90) still ranks first on the ideal networks, but the built bits gain 0.5 degree at ss_cold with the 90 degree bit next to the 180 degree bit, and the kept order is 22.5, 11.25, 90, 180, 45 from rfin. Its mirror ties with it to 0.01 degree and loses on the name.
+
+.. list-table:: Band rms after trim (deg) and the 90 degree step over the band at the default codes (deg), ``make order`` on the refitted bits
+   :header-rows: 1
+
+   * - Order from rfin
+     - Ideal, typical, slow and fast cmim
+     - Built bits, tt, ss_hot, ss_cold, ff_cold
+     - 90 degree step, ideal
+     - 90 degree step, built
+   * - 22.5, 11.25, 90, 180, 45 (kept)
+     - 6.35, 6.01, 8.03
+     - 7.57, 8.17, 8.64, 5.24
+     - 83.4 to 99.4
+     - 85.9 to 94.6
+   * - 45, 180, 90, 11.25, 22.5 (its mirror)
+     - 6.35, 6.01, 8.03
+     - 7.57, 8.17, 8.64, 5.24
+     - 83.4 to 99.4
+     - 86.0 to 94.6
+   * - 22.5, 11.25, 45, 180, 90
+     - 8.06, 6.62, 9.04
+     - 7.43, 8.85, 8.91, 6.02
+     - 81.2 to 100.6
+     - 85.4 to 93.2
+   * - 45, 180, 22.5, 11.25, 90 (first study)
+     - 5.91, 6.16, 7.11
+     - 8.56, 8.99, 9.13, 6.06
+     - 84.2 to 98.4
+     - 87.3 to 93.8
+   * - 11.25, 45, 90, 180, 22.5 (named in the plan)
+     - 7.54, 9.26, 5.93
+     - 9.91, 11.07, 11.01, 7.93
+     - 82.8 to 99.1
+     - 84.6 to 97.7
+   * - 11.25, 180, 45, 90, 22.5 (the order before)
+     - 9.45, 11.54, 6.88
+     - 10.11, 10.91, 10.77, 7.98
+     - 80.8 to 99.8
+     - 84.5 to 96.2

@@ -185,10 +185,10 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
 
 # eligible orders keep the 90 degree step 3 degrees inside 80 to 100 at the default codes with the
 # bits of the tree at every corner. No order can keep it with the ideal networks, whose 90 degree
-# step spreads over more than 14 degrees across the cmim corners, so they only rank: by the worst band
-# rms of the three ideal cases, within 0.1 degree as a tie, then by the worst of the built bits at the
-# four corners, then with a bridged-t bit at rfin. An order and its mirror tie on ideal networks,
-# because every ideal bit is symmetric.
+# step spreads over more than 14 degrees across the cmim corners. Eligible orders rank by the worst
+# band rms of the bits of the tree over the four corners, within 0.1 degree as a tie, then by the
+# worst of the three ideal cases, then with a bridged-t bit at rfin, then by name. An order and its
+# mirror tie to within a few hundredths of a degree, because every bit is nearly symmetric.
 set names [lmap {name directory codes} $cases {set name}]
 set ideal {ideal_tt ideal_slow_cmim ideal_fast_cmim}
 set present {tt ss_hot ss_cold ff_cold}
@@ -220,18 +220,18 @@ proc compare_orders {a b} {
     if {$eligible_a != $eligible_b} {
         return [expr {$eligible_b - $eligible_a}]
     }
-    if {abs($ideal_a - $ideal_b) > 0.1} {
-        return [expr {$ideal_a < $ideal_b ? -1 : 1}]
-    }
     if {abs($present_a - $present_b) > 0.1} {
         return [expr {$present_a < $present_b ? -1 : 1}]
+    }
+    if {abs($ideal_a - $ideal_b) > 0.1} {
+        return [expr {$ideal_a < $ideal_b ? -1 : 1}]
     }
     if {$port_a != $port_b} {
         return [expr {$port_a - $port_b}]
     }
     return [string compare [lindex $a 0] [lindex $b 0]]
 }
-set ranked [lsort -command compare_orders [lsort -real -index 2 $ranked]]
+set ranked [lsort -command compare_orders [lsort -real -index 3 $ranked]]
 
 set handle [open [file join $top orders.txt] w]
 puts $handle "# band rms after trim (deg) and the 90 degree step's least and greatest over 9 to 15 GHz"

@@ -3,11 +3,11 @@
 Nisku is a 5-bit passive phase shifter IP for the receive channel of a Ku-band phased-array satellite terminal. It sets 32 states in steps of 11.25 degrees at 12 GHz between 50 ohm ports, on IHP SG13G2 with sg13_lv_nmos switches, from a 1.08 to 1.32 V supply over -40 to 85 C. It draws only leakage. Every bit is a passive network selected by nMOS switches, driven by complementary CMOS inverters, and every bit's main capacitor carries a 2-bit switched cap_cmim trim on static pins.
 
 ```
-          phase45   phase180   phase22   phase11   phase90
-             |         |          |         |         |
-  rfin --> bit45 --> bit180 --> bit22 --> bit11 --> bit90 --> rfout
-             |         |          |         |         |
-        trim45_1:0  trim180_1:0  ...                 trim90_1:0
+          phase22   phase11   phase90   phase180   phase45
+             |         |         |          |         |
+  rfin --> bit22 --> bit11 --> bit90 --> bit180 --> bit45 --> rfout
+             |         |         |          |         |
+        trim22_1:0              ...              trim45_1:0
 ```
 
 The 90 degree bit is a shunt parallel resonator (a shorted stub with a capacitor) switched against a quarter-wave line. The 180 degree bit switches a high-pass T against a low-pass T between two SPDTs. The 45, 22.5 and 11.25 degree bits are bridged-T cells. The chain order was chosen with the model over all 120 orders, for the least rms phase error from 9 to 15 GHz at the corner passives with the 90 degree step kept clear of its band limits (doc/design_review.rst, Chain order). A bit's control pin high selects its delayed state, and the state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11.
@@ -96,6 +96,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make band-schematic` | the 90 degree band bench at the four corners on the schematic cores with their wire loads, outside CI |
 | `make bridge` | the 90 degree bit's delayed state from 9 to 18 GHz against its off resonator path, at tt and ff_cold |
 | `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
+| `make p1db-states` | input P1dB at tt of state 0, state 31 and the state whose off switches see the largest swing, and of state 0 on the schematic cores, in build/p1db_states/, outside CI |
 | `make layout`, `make layout-png` | the GDS of the drawn 90 and 45 degree cores in build/gds/ from layout/bit90_core.tcl and layout/bit45_core.tcl, and their pictures doc/bit90_core.png and doc/bit45_core.png |
 | `make sweep` | the trim and model benches at the four corners, then the whole chain's 32 states from 9 to 15 GHz at each corner's trim codes, with a table in build/sweep/sweep.txt, outside CI (about 12 minutes) |
 | `make touchstone` | one .s2p file a state and corner in build/touchstone/ from the runs of `make sweep` |
