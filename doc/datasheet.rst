@@ -29,8 +29,8 @@ Block diagram
      - two SPDTs select a shunt parallel resonator (a shorted stub with a capacitor) or a quarter-wave line
      - the resonator capacitor
    * - 180
-     - two SPDTs select a high-pass T or a low-pass T
-     - the low-pass shunt capacitor
+     - two SPDTs select a high-pass or a low-pass ladder of three T sections, centred near 11.6 GHz
+     - the middle low-pass shunt capacitor
 
 The order of the bits was chosen with the model over all 120 orders, for the least rms phase error from 9 to 15 GHz at the typical, slow and fast capacitor corners, with the 90 degree step kept at least 3 degrees inside its band limits. The pins and the state number do not depend on the order.
 

@@ -312,7 +312,7 @@ Angles are in degrees and losses in dB.
 Planted circuit faults
 ----------------------
 
-Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.toml``. Each is a patch in tests/cases that signoff applies to a copy, and each must fail the row function_typical (worst state error of the chain at default codes, tt, at most 11.25 degrees). The figures below come from ``signoff sim signoff/nisku.toml model chain --corner tt`` on a copy with the patch applied, against the same run without it. The model figures move with the fault, while the agreement stays at 0.0000 degree, because the model's tables are taken from the same faulty bit.
+Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.toml``. Each is a patch in tests/cases that signoff applies to a copy, and each must fail the row function_typical (worst state error of the chain at default codes, tt, at most 11.25 degrees). The figures below come from ``signoff sim signoff/nisku.toml model chain --corner tt`` on a copy with the patch applied, against the same benches without it (``signoff sim`` of trim, model, bit90, chain and idd at the four corners), both in the chosen order with the refitted bits. The model figures move with the fault, while the agreement stays at 0.0000 degree, because the model's tables are taken from the same faulty bit.
 
 .. list-table::
    :header-rows: 1
@@ -322,13 +322,13 @@ Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.
      - Chain at tt, without and with the fault
      - Model at tt, without and with the fault
    * - fault_circuit_model
-     - The main capacitor of the 22.5 degree core is drawn at the size of the 180 degree core's low-pass capacitor (13.58 um square, about 280 fF for 81 fF).
-     - Worst state error 1.06 and 18.38 degrees, the 22.5 degree step 22.45 and 40.41 degrees, output return loss 18.7 and 9.3 dB.
-     - rms phase error over the band after the model's trim 23.15 and 27.57 degrees, rms phase error at 12 GHz at default codes 0.73 and 12.27 degrees, in-phase output return-loss bound 17.5 and 8.3 dB. The model's trim moves every bridged-T bit to code 0 and cannot absorb an 18 degree error.
+     - The ten main capacitor units of the 22.5 degree core are drawn at 4 um, the unit size of the 45 degree core's arm capacitor, in place of 2 um (about 240 fF for 63 fF).
+     - Worst state error 1.34 and 18.64 degrees, the 22.5 degree step 22.37 and 39.90 degrees, input return loss 20.2 and 10.9 dB.
+     - rms phase error over the band after the model's trim 7.57 and 16.39 degrees, rms phase error at 12 GHz at default codes 0.77 and 12.72 degrees, in-phase input return-loss bound 16.3 and 8.7 dB. The model's trim moves every bridged-T bit to code 0 and cannot absorb a 17 degree error.
    * - fault_circuit
      - The gate resistor of the 180 degree core's input high-pass switches is tied to c instead of cb, so those switches close with the low-pass path.
-     - Worst state error 1.06 and 71.08 degrees, the 180 degree step 179.14 and 250.56 degrees, input return loss 21.4 and 1.8 dB, insertion loss 8.4 and 27.9 dB.
-     - rms phase error over the band after the model's trim 23.15 and 62.94 degrees, in-phase input return-loss bound 18.2 and 1.2 dB.
+     - Worst state error 1.34 and 64.16 degrees, the 180 degree step 180.71 and 241.98 degrees, input return loss 20.2 and 5.9 dB, insertion loss 8.4 and 27.1 dB.
+     - rms phase error over the band after the model's trim 7.57 and 87.90 degrees, in-phase input return-loss bound 16.3 and 4.6 dB.
 
 Chain order
 -----------
@@ -455,3 +455,55 @@ The order was reviewed before the bits were refitted by one fresh reviewer, who 
      - 10.11, 10.91, 10.77, 7.98
      - 80.8 to 99.8
      - 84.5 to 96.2
+
+Band redesign
+-------------
+
+The bits were refitted for 9 to 15 GHz in the chosen order. Each was first fitted alone between 50 ohm ports at the four corners, the 45 degree bit on its extracted core. The table gives the changes against the plan and the reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - 180 degree bit: three T sections a path in place of the plan's two, both ladders fitted with the switches for a flat step at the typical, slow and fast cmim; low-pass 0.366, 0.271, 0.271, 0.366 nH with shunts of 160, 80 (with the trim) and 160 fF; high-pass 1.6, 0.88, 0.88, 1.6 pF with shunt arms of 0.703, 4.54 and 0.703 nH; 80 um switches; one 7.25 um cmim unit for both ladders; trim on the middle low-pass node, 1.8 degrees a code; default code 2
+     - Two ideal T sections a path err up to 10.3 degrees at the band edges over the three cmim scalings and three sections 9.1 degrees. With the switches the best two-T fit erred 8.98 degrees at ss_hot and the three-T fit 7.29 degrees (bit alone). The outer high-pass capacitors at 1.6 times the ideal value let the outer arms take up the switch capacitance at the ports.
+   * - 45 degree bit: arm capacitor of five 4 um units (about 285 fF on m with Q3 and the wiring, a third above 2 L1/Z0^2), main capacitor and trim of 23 equal 2 um units (1.1 degrees a code), L1 266.3 pH, L2 0.617 nH, port sections of 61 pH; core redrawn as a 4 by 6 array
+     - Q1's off capacitance and 17 fF of wiring across the T steepen the delayed state's phase. The larger arm steepens the reference state to match. On the old core, inductors alone reached at best 1.5 degrees of flatness with 17 dB of return loss.
+   * - 22.5 degree bit: every capacitor one 2 um unit (main 10, trim 1 and 2, arm 13), Q3 of 50 um, L1 134.6 pH, L2 1.199 nH, port sections of 100 pH; wire loads scaled by width from the 45 degree core's extraction
+     - C3 and L2 chosen from the step's flatness and the return loss together (R19).
+   * - 11.25 degree bit: every capacitor one 2.4 um unit (main 3, trim 1 and 2, arm 3), Q3 of 30 um, L1 78.5 pH, L2 2.501 nH, port sections of 89.7 pH
+     - As for the 22.5 degree bit.
+   * - 90 degree bit: unchanged
+     - In the chosen order its band rows keep 5.9 and 5.4 degrees to 80 and 100 (bit90 bench, four corners), so no refit was needed (R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 28 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Run or test, and result
+   * - R19
+     - The 90 degree bit's reference state is a shunt susceptance, so the return loss cannot hold 10 dB over 9 to 15 GHz, and the bridged-T C3 trades edge match against flatness.
+     - A
+     - Band return loss and amplitude error are printed, not designed for. C3 and L2 of each bridged-T bit were chosen from flatness and match together: every bridged-T bit alone returns at least 23.3 dB in both states at 12 GHz at every corner and code, and 12.5 to 20.3 dB at worst over the band in its reference state.
+     - ``make sweep``: return loss and amplitude error over 9 to 15 GHz and over 10.7 to 12.75 GHz, in the README and the datasheet.
+   * - R20
+     - The capacitor corner slides the 180 degree bit's error along the band, which the 12 GHz trim cannot see, so the slow corners may stay above 10 degrees.
+     - A
+     - The band is budgeted at the corner passives, and the 180 degree bit was fitted at all three cmim scalings. The stretch row is met at every corner.
+     - Model bench in ``signoff run``: rms_phase_band_deg and each bit's band error at every corner (Results below).
+   * - R21
+     - The band budget left out the loading between bits.
+     - B
+     - The chain order was chosen with the model over all 120 orders on the refitted bits (Chain order).
+     - ``make order``: 7.57 to 8.64 degrees in the kept order against 9.91 to 11.07 in the plan's.
+   * - R22
+     - The redesigned chain in the old order left 2 degrees to the 90 degree band row before any switch parasitic.
+     - A
+     - The order keeps the 90 degree step at least 3 degrees inside 80 to 100 at every corner at the default codes.
+     - bit90 rows in ``signoff run``; ``make band-schematic``; ``make crossings``.

@@ -168,34 +168,43 @@ Floating nodes in a level
 Open budgets
 ------------
 
-These per-bit budgets of the plan are missed by the present design. The specification's rows for the chain are met, as the README shows. Figures come from ``signoff sim signoff/nisku.toml bits`` at 12 GHz at the default codes, with the 90 and 45 degree cores extracted and the other bits on their schematics.
+These per-bit budgets and aims are missed by the present design. The specification's rows for the chain are met, as the README shows. The 12 GHz figures come from ``signoff sim signoff/nisku.toml bits`` at the default codes at the four corners, with the 90 and 45 degree cores extracted and the other bits on their schematics. The band errors come from the model bench of the same run configuration (``signoff sim`` of trim, model, bit90, chain and idd at the four corners), each bit's largest step error from 9 to 15 GHz in the chain after trim with the other bits in the reference state.
 
 .. list-table::
    :header-rows: 1
 
    * - Bit
-     - Budget
+     - Budget or aim
      - Figure
    * - 180
      - loss 2.6 dB at tt, 3.3 dB at worst
-     - 2.86 and 2.97 dB (reference, delayed) at tt, 3.85 dB at ss_hot
+     - 2.69 and 2.80 dB (reference, delayed) at tt, 3.37 and 3.58 dB at ss_hot
    * - 180
-     - return loss 23 dB
-     - 21.2 dB in the delayed state at ff_cold
+     - step error within 8 degrees over the band after trim
+     - 8.32 (tt), 8.82 (ss_hot), 9.18 (ss_cold) and 4.71 degrees (ff_cold), each at 15 GHz; the bit alone errs at most 7.53 degrees
    * - 90
      - return loss 23 dB
      - 21.1 dB in the reference state at ss_hot
    * - 45
      - loss difference 0.3 dB
-     - 0.41 dB at tt, 0.49 dB at ss_hot
+     - 0.60 dB at tt, 0.71 dB at ss_hot
+   * - 45
+     - step error within 2 degrees over the band after trim
+     - 2.70 degrees at 9 GHz at ss_hot (1.07 to 1.76 degrees at the other corners)
    * - 22.5
      - loss 1.1 dB at tt, difference 0.3 dB
-     - 1.15 dB, 0.46 dB at tt
+     - 1.20 dB, 0.51 dB at tt
+   * - 22.5
+     - step error within 1.2 degrees over the band after trim
+     - 1.98 (tt), 2.21 (ss_hot), 2.66 (ss_cold) and 2.17 degrees (ff_cold), each at 15 GHz
    * - 11.25
      - loss 0.9 dB at tt, difference 0.2 dB
-     - 0.98 dB, 0.43 dB at tt
+     - 1.02 dB, 0.50 dB at tt
+   * - 11.25
+     - step error within 1.1 degrees over the band after trim
+     - 1.61 (tt) and 2.26 degrees (ff_cold) at 15 GHz
    * - chain
      - loss 8.2 dB at tt
-     - 8.48 dB, worst state after trim
+     - 8.34 dB, worst state after trim
 
-In each bridged-T bit the reference state loses more than the delayed state, because the bypass current flows through Q1's on-resistance (about 6 to 8 ohm) while the delayed T has only inductor and capacitor losses and Q3 in the arm. The 180 degree bit loses two series on-resistances and the loss of its inductors at a Q of 15. Its trim range also ends at 179.58 degrees at ff_cold (code 3), so at that corner the nominal lies 0.42 degree beyond the last code.
+In each bridged-T bit the reference state loses more than the delayed state, because the bypass current flows through Q1's on-resistance while the delayed T has only inductor and capacitor losses and Q3 in the arm. In the RF model each side of an on switch also carries junction conductance, so a wider Q1 does not help. The 180 degree bit loses two series on-resistances and the loss of its ladders at a Q of 15. The band aims of the bits were met by each bit alone between 50 ohm ports, and the chain adds loading between the bits, mostly at 15 GHz. The stretch row for the chain's band rms is met at every corner all the same.

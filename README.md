@@ -10,7 +10,7 @@ Nisku is a 5-bit passive phase shifter IP for the receive channel of a Ku-band p
         trim22_1:0              ...              trim45_1:0
 ```
 
-The 90 degree bit is a shunt parallel resonator (a shorted stub with a capacitor) switched against a quarter-wave line. The 180 degree bit switches a high-pass T against a low-pass T between two SPDTs. The 45, 22.5 and 11.25 degree bits are bridged-T cells. The chain order was chosen with the model over all 120 orders, for the least rms phase error from 9 to 15 GHz at the corner passives with the 90 degree step kept clear of its band limits (doc/design_review.rst, Chain order). A bit's control pin high selects its delayed state, and the state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11.
+The 90 degree bit is a shunt parallel resonator (a shorted stub with a capacitor) switched against a quarter-wave line. The 180 degree bit switches a high-pass ladder against a low-pass ladder of three T sections each between two SPDTs. The 45, 22.5 and 11.25 degree bits are bridged-T cells. The chain order was chosen with the model over all 120 orders, for the least rms phase error from 9 to 15 GHz at the corner passives with the 90 degree step kept clear of its band limits (doc/design_review.rst, Chain order). A bit's control pin high selects its delayed state, and the state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11.
 
 ## Results
 
