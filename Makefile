@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORES := bit90_core bit45_core
 
-.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png sweep touchstone plots order
+.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png sweep touchstone plots order p1db-states
 
 all: unit
 
@@ -82,6 +82,11 @@ order: layout
 	rm -rf build/order
 	$(SIGNOFF) sim signoff/nisku.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/order/runs
 	$(TCLSH) tcl/order_study.tcl build/order/runs
+
+# input P1dB at tt of state 0, state 31 and the state whose off switches swing most, and of state 0
+# on the schematic cores, outside CI
+p1db-states: layout
+	$(TCLSH) tcl/p1db_states.tcl
 
 # one .s2p a state and corner from that sweep
 touchstone:

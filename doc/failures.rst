@@ -92,6 +92,12 @@ Integration at the top level
 Run time with two-finger devices
    With the switches split into two-finger devices the chain simulates at about 20 s of CPU a nanosecond, so a 30 ns sweep took about 10 CPU minutes. The levels now step -10, 9, 12 and 15 dBm over 21 ns.
 
+Run time and state of the compression bench
+   The bench took about 11 CPU minutes at tt, the longest run of CI, and could not report a state other than the reference: in state 31 its 15 dBm level still moved 0.0144 dB between its last two windows, although that state compresses near 11.35 dBm. The settling rule is now applied up to the first level past 1 dB compression, the small-signal gain comes from an ac run of the same netlist in place of a -10 dBm transient level, the run stops after 12 dBm unless that level is still less than 1 dB compressed, and KLU solves the matrix (the same time points for 40 percent less CPU). The bench takes its state from a parameter, and runs in about 3 CPU minutes at tt (9.3 minutes for the old bench under the same load), with the input P1dB of state 0 within 0.03 dB of a run that holds every level 14 ns.
+
+Control language of the compression bench
+   ``stop at`` with a time gave a syntax error, and ``stop when time > 12e-9`` stopped again at once after ``resume``, because its condition stays true, so the stop is deleted before the run resumes. A vector made with ``let`` in the ac plot is not found once the transient is the current plot, and is named through its plot (ac1.small). signoff read the printed measures of the transient as figures, so they print to /dev/null. Tcl's ``string is double`` accepts nan and inf, so the readers of the bench reject them by name.
+
 Drawn cores
 -----------
 

@@ -54,6 +54,18 @@ proc nisku::bench::write_spiceinit {directory root} {
     close $handle
 }
 
+# corner header of the kit's models for the make targets that run ngspice without signoff
+proc nisku::bench::write_header {path name process passives vdd temp} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set handle [open $path w]
+    puts $handle "* $name"
+    puts $handle ".lib [file join $models cornerMOSlv.lib] mos_$process"
+    puts $handle ".lib [file join $models cornerRES.lib] res_$passives"
+    puts $handle ".lib [file join $models cornerCAP.lib] cap_$passives"
+    puts $handle ".option seed=1\n.temp $temp\n.param vdd=$vdd"
+    close $handle
+}
+
 # one batch ngspice run of a netlist and its control lines, failing with the log's name
 proc nisku::bench::run_deck {directory name netlist commands} {
     set path [file join $directory $name.sp]

@@ -10,7 +10,6 @@ set crossings {
     ff_hot_wcs ff wcs 1.08 85
 }
 set root [pwd]
-set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set top [file join $root build crossings]
 file delete -force $top
 file mkdir $top
@@ -34,13 +33,7 @@ foreach {name process passives vdd temp} $crossings {
     set directory [file join $top $name]
     file mkdir [file join $directory bit90]
     set header [file join $directory header.spice]
-    set handle [open $header w]
-    puts $handle "* $name"
-    puts $handle ".lib [file join $models cornerMOSlv.lib] mos_$process"
-    puts $handle ".lib [file join $models cornerRES.lib] res_$passives"
-    puts $handle ".lib [file join $models cornerCAP.lib] cap_$passives"
-    puts $handle ".option seed=1\n.temp $temp\n.param vdd=$vdd"
-    close $handle
+    nisku::bench::write_header $header $name $process $passives $vdd $temp
 
     set ::env(SIGNOFF_DIR) $directory
     set ::env(SIGNOFF_HEADER) $header
