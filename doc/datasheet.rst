@@ -77,17 +77,17 @@ The state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase1
      - 22.5
      - 11.25
    * - Default code
-     - 1
+     - 2
      - 2
      - 1
      - 1
      - 1
    * - Step change a code at tt (deg)
-     - 1.5
-     - -1.0
-     - 1.6
-     - 0.8
-     - 1.1
+     - 1.74
+     - -1.00
+     - 0.98
+     - 0.80
+     - 1.05
 
 A higher code adds capacitance. It lengthens the step of every bit except the 90 degree bit, whose trim sits on the resonator and shortens it.
 
@@ -124,7 +124,7 @@ Operating conditions
      - GHz
    * - RF input power, reference state, for 1 dB compression
      -
-     - 10.6
+     - 11.3
      -
      - dBm
 
@@ -144,7 +144,7 @@ The procedure is in the nisku Tcl package (tcl/trim.tcl)::
     # pairs: for bit 45, {reference delayed} S21 phases at codes 0 to 3
     dict set steps 45 [nisku::trim::code_errors 45 $pairs]
     # ... the same for bits 180, 90, 22 and 11
-    set pick [nisku::trim::pick_codes $default_errors $steps {180 1 90 2 45 1 22 1 11 1}]
+    set pick [nisku::trim::pick_codes $default_errors $steps {180 2 90 2 45 1 22 1 11 1}]
     dict get $pick codes
 
 The trim bench (tcl/trim_bench.tcl) runs this procedure on the transistors at every corner, and the model bench runs it on the model's 12 GHz prediction (``nisku::model::trim``). Both pick the same codes at every corner.
@@ -161,25 +161,25 @@ The trim bench (tcl/trim_bench.tcl) runs this procedure on the transistors at ev
    * - tt
      - 2
      - 2
-     - 1
+     - 0
      - 1
      - 1
    * - ss_hot
-     - 0
+     - 1
      - 1
      - 1
      - 2
-     - 3
+     - 2
    * - ss_cold
-     - 0
      - 1
+     - 2
      - 1
-     - 1
+     - 2
      - 1
    * - ff_cold
+     - 2
      - 3
-     - 3
-     - 1
+     - 0
      - 1
      - 1
 
@@ -199,63 +199,63 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - Specification
      - Source
    * - 90 degree step after trim (deg)
-     - 89.76
-     - 89.76
-     - 90.12
+     - 89.39
+     - 89.83
+     - 90.40
      - 85 to 95
      - extracted
    * - 90 degree step from 9 to 15 GHz, default codes, least (deg)
-     - 84.92
-     - 87.22
-     - 88.24
+     - 85.94
+     - 86.17
+     - 87.13
      - at least 80
      - extracted
    * - 90 degree step from 9 to 15 GHz, default codes, greatest (deg)
-     - 94.79
-     - 95.28
-     - 95.38
+     - 92.25
+     - 93.14
+     - 94.63
      - at most 100
      - extracted
    * - rms phase error over 32 states after trim (deg)
-     - 0.35
-     - 0.54
-     - 0.65
+     - 0.39
+     - 0.49
+     - 0.56
      - at most 7
      - extracted
    * - worst state phase error after trim (deg)
-     - 0.77
-     - 0.80
-     - 1.24
+     - 0.83
+     - 0.83
+     - 1.21
      - at most 11.25
      - extracted
    * - worst state phase error at default codes (deg)
      -
-     - 1.06
+     - 1.34
      -
      - at most 11.25
      - extracted
    * - insertion loss, worst state after trim (dB)
-     - 7.41
-     - 8.48
-     - 10.19
+     - 7.37
+     - 8.35
+     - 10.01
      - at most 18
      - extracted
    * - rms amplitude error over 32 states after trim (dB)
-     - 0.37
-     - 0.41
-     - 0.41
+     - 0.46
+     - 0.50
+     - 0.53
      - at most 1.5
      - extracted
    * - input return loss, worst state after trim (dB)
-     - 16.2
-     - 21.4
-     - 21.4
+     - 19.0
+     - 20.1
+     - 20.9
      - at least 10
      - extracted
    * - output return loss, worst state after trim (dB)
-     - 16.1
-     - 18.7
-     - 18.7
+     - 17.1
+     - 20.5
+     - 23.7
      - at least 10
      - extracted
    * - static supply current (uA)
@@ -266,7 +266,7 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - extracted
    * - input P1dB, reference state, stretch (dBm)
      -
-     - 10.6
+     - 11.26
      -
      - at least 0
      - extracted
@@ -277,18 +277,37 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - at most 2
      - model and extracted
    * - rms phase error from 9 to 15 GHz after trim (deg, stretch)
-     - 19.81
-     - 23.15
-     - 24.15
+     - 5.24
+     - 7.57
+     - 8.64
      - at most 10
      - model
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.51 and 0.58 degree. The 90 degree step before trim has a sigma of 0.017 degree over 30 samples. The stretch row for the rms phase error over the band is missed at every corner (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level read once its last two 1 ns windows agree within 0.01 dB.
+Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.47 and 0.50 degree. The 90 degree step before trim has a sigma of 0.020 degree over 30 samples. The stretch row for the rms phase error over the band is met at every corner (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level up to the first one past 1 dB compression read once its last two 1 ns windows agree within 0.01 dB. The row runs on the extracted cores. ``make p1db-states`` records it at tt for other states and on the schematic cores.
+
+.. list-table:: Input P1dB at tt, ``make p1db-states``
+   :header-rows: 1
+
+   * - State
+     - Cores
+     - Input P1dB (dBm)
+   * - 0 (reference)
+     - extracted
+     - 11.26
+   * - 18 (largest off-switch swing, 0.321 V peak at 0 dBm, arm switch of the 22.5 degree bit)
+     - extracted
+     - 10.85
+   * - 31
+     - extracted
+     - 11.48
+   * - 0 (reference)
+     - schematic with wire loads
+     - 11.83
 
 Over the band
 -------------
 
-``make sweep`` simulates the whole chain on transistors in all 32 states from 9 to 15 GHz in 50 MHz steps at each corner, at the codes that the trim bench picks at 12 GHz, and runs the model bench at the same corners. It is too long for CI. The table gives the worst of each figure over the band, with the model's band figure beside it. The model picks the same codes as the trim bench at every corner and gives the same figures to the printed digit.
+``make sweep`` simulates the whole chain on transistors in all 32 states from 9 to 15 GHz in 50 MHz steps at each corner, at the codes that the trim bench picks at 12 GHz, and runs the model bench at the same corners. It is too long for CI. The tables give the worst of each figure over the band and over the terminal's receive band, 10.7 to 12.75 GHz. The model picks the same codes as the trim bench at every corner and gives the same band figures to the printed digit.
 
 .. list-table:: Worst over 9 to 15 GHz, extracted 90 and 45 degree cores, ``make sweep``
    :header-rows: 1
@@ -302,46 +321,119 @@ Over the band
      - output return loss (dB)
      - model rms phase error (deg)
    * - tt
-     - 23.15
-     - 34.10
-     - 12.11
-     - 1.61
-     - 9.01
-     - 8.16
-     - 23.15
+     - 7.57
+     - 11.26
+     - 11.40
+     - 1.37
+     - 9.17
+     - 7.72
+     - 7.57
    * - ss_hot
-     - 24.15
-     - 36.92
-     - 13.98
-     - 1.66
-     - 10.43
-     - 9.44
-     - 24.15
+     - 8.17
+     - 12.33
+     - 13.59
+     - 1.56
+     - 10.36
+     - 7.90
+     - 8.17
    * - ss_cold
-     - 24.03
-     - 36.20
-     - 12.74
-     - 1.63
-     - 9.86
-     - 8.70
-     - 24.03
+     - 8.64
+     - 13.93
+     - 12.22
+     - 1.44
+     - 10.11
+     - 7.68
+     - 8.64
    * - ff_cold
-     - 19.81
-     - 28.62
-     - 11.13
-     - 1.62
-     - 7.98
-     - 7.08
-     - 19.81
+     - 5.24
+     - 8.21
+     - 10.31
+     - 1.27
+     - 8.43
+     - 7.77
+     - 5.24
 
-The phase error is least at 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz. The stretch goal of 10 degrees rms over the band is missed at every corner by a factor of about 2. The cause is the dispersion of the 180 degree bit, whose step error at tt runs from -13.1 degrees at 9 GHz to +28.1 degrees at 15 GHz in the model, followed by the 45 degree bit (-6.0 and +8.1 degrees). On the transistors the rms error stays within 10 degrees from 9 GHz up to 13.60 GHz (ss_hot, ss_cold) to 13.95 GHz (ff_cold), and within 5 degrees from 10.05 to 12.95 GHz at tt.
+.. list-table:: Worst over 10.7 to 12.75 GHz, extracted 90 and 45 degree cores, ``make sweep``
+   :header-rows: 1
 
-The specification holds return loss and amplitude error at 12 GHz. Over the band the return loss falls below 10 dB under 9.2 to 10.25 GHz and above 14.6 to 14.95 GHz, depending on the corner, down to 7.1 dB at 9 GHz at ff_cold. The rms amplitude error exceeds 1.5 dB under 9.2 GHz. A system that uses the band edges must allow for both.
+   * - Corner
+     - rms phase error (deg)
+     - worst state error (deg)
+     - insertion loss (dB)
+     - rms amplitude error (dB)
+     - input return loss (dB)
+     - output return loss (dB)
+   * - tt
+     - 1.01
+     - 1.85
+     - 9.31
+     - 0.77
+     - 14.13
+     - 12.72
+   * - ss_hot
+     - 1.08
+     - 2.15
+     - 11.03
+     - 0.83
+     - 14.94
+     - 15.70
+   * - ss_cold
+     - 1.10
+     - 2.01
+     - 9.89
+     - 0.78
+     - 14.93
+     - 14.16
+   * - ff_cold
+     - 1.12
+     - 2.35
+     - 8.35
+     - 0.72
+     - 12.41
+     - 11.68
+
+The phase error is least near 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz, and the stretch goal of 10 degrees rms over the band is met at every corner. Most of the band error is the 180 degree bit's, whose step errs 8.3, 8.8, 9.2 and 4.7 degrees at 15 GHz in the chain after trim at tt, ss_hot, ss_cold and ff_cold (model bench), followed by the 90 degree bit (3.1 to 3.5 degrees). Over the receive band the rms error stays within 1.12 degrees and every state within 2.35 degrees.
+
+.. list-table:: Largest step error of each bit from 9 to 15 GHz in the chain after trim (deg), model bench in ``signoff run``
+   :header-rows: 1
+
+   * - Corner
+     - 180
+     - 90
+     - 45
+     - 22.5
+     - 11.25
+   * - tt
+     - 8.32
+     - 3.09
+     - -1.57
+     - 1.98
+     - 1.61
+   * - ss_hot
+     - 8.82
+     - 3.06
+     - -2.70
+     - 2.21
+     - -0.93
+   * - ss_cold
+     - 9.18
+     - -3.45
+     - 1.76
+     - 2.66
+     - 1.02
+   * - ff_cold
+     - 4.71
+     - -3.22
+     - 1.07
+     - 2.17
+     - 2.26
+
+The specification holds return loss and amplitude error at 12 GHz. Over the band the return loss falls below 10 dB toward both edges, down to 7.7 dB at the output at 15 GHz, because the reference state of the 90 degree bit is a shunt susceptance whose lead keeps its step flat. The rms amplitude error reaches 1.56 dB at 9 GHz at ss_hot. Over the receive band the return loss stays at 11.7 dB or more and the rms amplitude error within 0.83 dB. A system that uses the band edges must allow for both.
 
 Model
 -----
 
-The model of the whole shifter is part of the nisku Tcl package (tcl/model.tcl). It holds the complex two-port S-parameters (S11, S21, S12, S22) of every bit in both states at each of its four codes, from 9 to 15 GHz in 50 MHz steps. The model bench fills these tables by simulating each bit alone between 50 ohm ports by ngspice .sp at the corner of the run, and the chain is the product of the bits' transfer matrices in chain order, so the reflections between bits are carried. The bench also simulates the whole chain on transistors in its 32 states at 12 GHz at the default codes and compares every bit's step in the two.
+The model of the whole shifter is part of the nisku Tcl package (tcl/model.tcl). It holds the complex two-port S-parameters (S11, S21, S12, S22) of every bit in both states at each of its four codes, from 9 to 15 GHz in 50 MHz steps. The model bench fills these tables by simulating each bit alone between 50 ohm ports by ngspice .sp at the corner of the run, and the chain is the product of the bits' transfer matrices in the order that spice/nisku.spice instantiates them, so the reflections between bits are carried. The bench also simulates the whole chain on transistors in its 32 states at 12 GHz at the default codes and compares every bit's step in the two.
 
 At small signal each bit is a linear two-port, and the bits meet only at their RF ports, because their supply and control pins carry DC. The cascade of the tables therefore reproduces the chain. The largest difference of any bit's step at 12 GHz is 0.0000 degree (printed to four decimals) at every corner in ``signoff run``, against the specification's 2 degrees, and over the band the model and ``make sweep`` agree to the printed digit. The model leaves out what a small-signal table cannot hold: compression, and the mismatch between dies (the tables belong to one die).
 
@@ -355,24 +447,24 @@ At small signal each bit is a linear two-port, and the bits meet only at their R
      - In-phase return-loss bound, input and output (dB)
    * - tt
      - 0.0000
-     - 23.15
-     - 21.63
-     - 18.2, 17.5
+     - 7.57
+     - 8.16
+     - 16.3, 18.4
    * - ss_hot
      - 0.0000
-     - 24.15
-     - 23.80
-     - 16.5, 15.3
+     - 8.17
+     - 8.84
+     - 15.6, 17.3
    * - ss_cold
      - 0.0000
-     - 24.03
-     - 25.05
-     - 18.1, 17.1
+     - 8.64
+     - 10.02
+     - 16.4, 17.2
    * - ff_cold
      - 0.0000
-     - 19.81
-     - 17.02
-     - 15.1, 14.7
+     - 5.24
+     - 6.20
+     - 14.7, 16.1
 
 The return-loss bound adds every bit's reflection in phase, each seen through the bits ahead of it, at the default codes. It stays above the specification's 10 dB at every corner, and the chain's own return loss lies above it.
 
@@ -383,8 +475,8 @@ A system model can use the tables directly::
     set model [nisku::model::add_file $model 45 1 2 bit45_1_2.txt]
     # ... every bit, state and code
     nisku::model::check $model
-    set rows [nisku::model::chain_rows $model 15e9 {180 2 90 2 45 1 22 1 11 1}]
-    set codes [dict get [nisku::model::trim $model {180 1 90 2 45 1 22 1 11 1}] codes]
+    set rows [nisku::model::chain_rows $model 15e9 {180 2 90 2 45 0 22 1 11 1}]
+    set codes [dict get [nisku::model::trim $model {180 2 90 2 45 1 22 1 11 1}] codes]
     nisku::model::band_rms $model $codes
 
 Curves
@@ -402,7 +494,11 @@ Curves
 
 .. figure:: bit90_ideal.png
 
-   The 90 degree bit alone between 50 ohm ports at tt and its default code, against the ideal phase difference of the same resonator and a quarter-wave line from the line equations, and against the same circuit built from the lumped ladders with ideal switches (model bench, run by ``make sweep`` on the extracted core and by ``make plots`` on the schematic). The lumped ladders depart from the line equations by up to 1.89 degrees, the schematic bit by up to 0.70 degree and the extracted bit by up to 2.12 degrees.
+   The 90 degree bit alone between 50 ohm ports at tt and its default code, against the ideal phase difference of the same resonator and a quarter-wave line from the line equations, and against the same circuit built from the lumped ladders with ideal switches (model bench, run by ``make sweep`` on the extracted core and by ``make plots`` on the schematic). The lumped ladders depart from the line equations by up to 1.89 degrees, the schematic bit by up to 0.70 degree and the extracted bit by up to 2.12 degrees. The bit and its curve did not change in the band redesign.
+
+.. figure:: bit_errors.png
+
+   Step error of each bit in the chain after trim from 9 to 15 GHz at tt, the other bits in the reference state (``make sweep``, extracted cores).
 
 .. figure:: mismatch.png
 
@@ -411,7 +507,7 @@ Curves
 Layout
 ------
 
-The switch-and-capacitor cores of the 90 and 45 degree bits are drawn in Magic by one short script each (layout/bit90_core.tcl, layout/bit45_core.tcl). Their main and trim capacitors are equal cap_cmim units interleaved in one array, and every unit is its own device. ``signoff run signoff/cores.toml`` finds no DRC error (KLayout with the kit's deck, antenna rules not run) and an LVS match (Netgen) on both.
+The switch-and-capacitor cores of the 90 and 45 degree bits are drawn in Magic by one short script each (layout/bit90_core.tcl, layout/bit45_core.tcl). Their main and trim capacitors are equal cap_cmim units interleaved in one array (the 45 degree core's 23 units of 2 um in a 4 by 6 array, with its five-unit arm capacitor in a column beside it), and every unit is its own device. ``signoff run signoff/cores.toml`` finds no DRC error (KLayout with the kit's deck, antenna rules not run) and an LVS match (Netgen) on both.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +517,7 @@ The switch-and-capacitor cores of the 90 and 45 degree bits are drawn in Magic b
    * - bit90_core
      - 1434.2
    * - bit45_core
-     - 1547.7
+     - 1845.0
 
 .. figure:: bit90_core.png
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who got only the specification and the plan and worked concrete cases by hand. A second reading of the plan added two cases against the 90 degree bit. The table keeps each failing case, its severity, the fix or the reason for none, and the run or test that covers it. Severity A blocks a specification row, B costs most of a margin, and C is minor.
 
-Figures named below come from the run named beside them. ``signoff run`` is ``signoff run signoff/nisku.toml`` as ``make test`` calls it. The rows R1 to F4 give the figures of the first transistor cut, simulated on the schematic with the kit's default MOS model, unless a row names a later run. The rows from R13 on give the figures of the present design, with the core switches on the kit's RF model and the 90 and 45 degree cores extracted.
+Figures named below come from the run named beside them. ``signoff run`` is ``signoff run signoff/nisku.toml`` as ``make test`` calls it, on the present design: the chain order 22.5, 11.25, 90, 180, 45 from rfin, the three-T 180 degree bit, the refitted bridged-T bits, the core switches on the kit's RF model and the 90 and 45 degree cores extracted. Where a row gives figures of an earlier cut, it says so with the words first cut (the first transistor cut, simulated on the schematic with the kit's default MOS model) or names the earlier design.
 
 Review of the plan
 ------------------
@@ -20,8 +20,8 @@ Review of the plan
    * - R1
      - In the delayed state of the 90 degree bit, the stub resonates with the off capacitance of the resonator path's series switches inside the band, and that path bridges the line.
      - A
-     - A shunt switch (q5, 50 um) from node r to vss, driven by c, grounds the resonator in the delayed state.
-     - ``make bridge``: against the same bit with r tied to ground, the delayed S21 differs by at most 0.03 dB and 0.03 degree from 9 to 18 GHz at tt and ff_cold. With q5 held off, S21 dips by 1.1 dB (tt) and 1.3 dB (ff_cold) and the phase moves by up to 4.2 degrees. The bit90 rows at tt, ss_hot and ff_cold in ``signoff run`` (50 MHz grid).
+     - A shunt switch (q5, 100 um, 50 um in the first cut) from node r to vss, driven by c, grounds the resonator in the delayed state.
+     - First cut, ``make bridge``: against the same bit with r tied to ground, the delayed S21 differs by at most 0.03 dB and 0.03 degree from 9 to 18 GHz at tt and ff_cold. With q5 held off, S21 dips by 1.1 dB (tt) and 1.3 dB (ff_cold) and the phase moves by up to 4.2 degrees. The bit90 rows at tt, ss_hot and ff_cold in ``signoff run`` (50 MHz grid).
    * - R2
      - The extracted-core row for the 90 degree bit would be judged on the schematic.
      - A
@@ -31,17 +31,17 @@ Review of the plan
      - Picking each bit's code separately ignores how errors of one sign add up in the states that set several bits.
      - A
      - The trim bench predicts every state's error for all 1024 code sets and keeps the least worst state, then the least rms, then the lower code sum.
-     - tests/trim.test, joint-ascending and joint-descending: every bit's nearest code errs +1.4 degrees in either code order, the nearest codes give 7.0 degrees in state 31, and the joint pick gives 4.2. The plan expected at most 2.8 for this case, but with five bits whose choices are +1.4 and -1.6 degrees some state always adds three errors of one sign, so 4.2 is the optimum. Also tie-1, tie-rms-first, tie-rms-second and garbled-1 to garbled-5. ``signoff run``: worst state after trim 0.22 to 1.13 degrees.
+     - tests/trim.test, joint-ascending and joint-descending: every bit's nearest code errs +1.4 degrees in either code order, the nearest codes give 7.0 degrees in state 31, and the joint pick gives 4.2. The plan expected at most 2.8 for this case, but with five bits whose choices are +1.4 and -1.6 degrees some state always adds three errors of one sign, so 4.2 is the optimum. Also tie-1, tie-rms-first, tie-rms-second and garbled-1 to garbled-5. ``signoff run``: worst state after trim 0.83 to 1.21 degrees.
    * - R4
      - A reflection from behind a bit returns through \|S21\|^2 of the bits in front of it, so 17 and 20 dB a bit sum to under 10 dB at the chain ports.
      - A
-     - Every bit aims at 23 dB in both states at every corner. This holds at tt for every bit (27.1 dB worst, bit11). It is missed at some corners and codes: 22.5 and 21.4 dB for the 90 degree reference state at ss_hot and ff_cold before trim (24.1 dB after), 22.7 dB for the 180 degree delayed state at ss_cold, and down to 19.6 dB at codes far from a corner's own.
-     - ``make bits`` at tt and ss_hot, and the block runs at every corner during design. The chain itself meets 18.3 dB (input) and 20.5 dB (output) at worst after trim in ``signoff run``, against 10 dB.
+     - Every bit aims at 23 dB in both states at every corner. At the default codes this holds for every bit and state at every corner except the 90 degree reference state at ss_hot (21.1 dB). The 180 degree reference state has the least margin elsewhere (23.1 dB at ff_cold).
+     - ``signoff sim signoff/nisku.toml bits`` at the four corners. The chain itself meets 19.0 dB (input) and 17.1 dB (output) at worst after trim in ``signoff run``, against 10 dB.
    * - R5
      - In the reference state of a bridged-T bit, Q1's on-resistance is shunted by 2 w0 L1, so the reference state lags and the step comes out short.
      - B
-     - Each bridged-T bit is sized from its reference state with Q1's on-resistance included. Q1 is 90, 100 and 80 um. L1 is at the formula value for the 45 degree bit and 4 and 17 percent above it for the 22.5 and 11.25 degree bits, with C2 raised with it.
-     - ``signoff sim signoff/nisku.toml bits`` at the four corners, 90 and 45 degree cores extracted: step error at tt -0.01, -0.01 and 0.00 degree for the 45, 22.5 and 11.25 degree bits, and -0.26, -0.60 and -1.03 degree at ss_hot, inside the trim range.
+     - Each bridged-T bit is sized from its reference state with Q1's on-resistance included. Q1 is 90, 100 and 80 um for the 45, 22.5 and 11.25 degree bits, and L1 is 266.3, 134.6 and 78.5 pH (0.97, 1.02 and 1.20 times the formula value), after the band refit (Band redesign).
+     - ``signoff sim signoff/nisku.toml bits`` at the four corners: step error at tt +0.55, -0.13 and -0.05 degree for the 45, 22.5 and 11.25 degree bits at their default codes, and -0.35, -1.15 and -1.11 degrees at ss_hot, inside the trim range.
    * - R6
      - The 180 degree step sits on the (-180, 180] cut, so an unwrapped comparison picks the wrong code.
      - B
@@ -51,12 +51,12 @@ Review of the plan
      - At ff_cold the 90 degree step runs too close to 100 degrees before trim.
      - B
      - The resonator and the default code centre the band edges of every corner. The stub is now sized from the broadband condition at Zp = 32.5 ohm (see Changes on the RF model).
-     - ``signoff run``: least 84.92 degrees (ff_cold), greatest 95.38 degrees (ff_cold), over all 16 states of the other bits from 9 to 15 GHz, which leaves 4.9 and 4.6 degrees to the limits.
+     - ``signoff run``: least 85.94 degrees (ff_cold), greatest 94.63 degrees (ff_cold), over all 16 states of the other bits from 9 to 15 GHz, which leaves 5.9 and 5.4 degrees to the limits.
    * - R8
      - The trim rule was written on the capacitor's spread, not on the step's.
      - C
      - The codes span the spread of each bit's own step at 12 GHz, at most 2 degrees a code, with the default near the typical optimum (code 1 for every bit).
-     - Trim bench: step at every code and corner printed. Steps a code at tt: 1.0, 1.7, 1.2, 0.75 and 0.7 degrees.
+     - Trim bench in ``signoff run``: step at every code and corner printed. Steps a code at tt: 1.74, -1.00, 0.98, 0.80 and 1.05 degrees for the 180, 90, 45, 22.5 and 11.25 degree bits.
    * - R9
      - A trim unit to vss at a bridged-T's T node also acts in the reference state.
      - C
@@ -71,7 +71,7 @@ Review of the plan
      - The static current estimate named the wrong source.
      - C
      - None needed in the circuit.
-     - ``signoff run``: 0.031 uA at tt.
+     - ``signoff run``: 0.025 uA at tt.
    * - R12
      - The CI estimate left out the reruns of planted faults.
      - C
@@ -99,7 +99,7 @@ Second reading of the plan
      - Four codes of at most 2 degrees cannot span a corner shift of about 9 degrees at 12 GHz.
      - A
      - None needed. The shift assumed in the case does not occur in this design.
-     - Block runs during design: the 12 GHz step at the default code spreads from 87.4 (ss_hot) to 92.2 degrees (ff_cold), 4.8 degrees, and the crossings fall inside that range. The unit moves the step by 1.7 degrees a code at tt (1.97 at most), so the four codes span 5.1 degrees and the nearest code leaves at most 0.7 degree. Trim bench in ``signoff run``: the 90 degree step after trim is 89.35 to 90.11 degrees.
+     - First cut, block runs during design: the 12 GHz step at the default code spread from 87.4 (ss_hot) to 92.2 degrees (ff_cold), and the unit moved the step by 1.7 degrees a code. Present design, trim bench in ``signoff run``: the step at code 2 spreads from 89.22 (ss_hot) to 90.25 degrees (ff_cold), the codes move it by about -1.0 degree each and span 2.6 to 3.5 degrees, and the 90 degree step after trim is 89.39 to 90.40 degrees.
 
 Changes in the first cut
 ------------------------
@@ -180,8 +180,35 @@ The first cut was reviewed as it landed, with ngspice runs of the whole chain. T
    * - R15
      - The P1dB transient was read before the gate networks settle, and the input P1dB moved from 10.78 to 10.61 dBm over 30 ns.
      - C
-     - The bench holds each level 6 ns and reads a level only once its last two 1 ns windows agree within 0.01 dB, and fails otherwise.
-     - ``signoff run``: the last two windows agree within 0.0078 dB at worst, and the input P1dB is 10.64 dBm at tt. The bench takes about 5 minutes on one thread.
+     - The bench holds each level 6 ns (7 ns at 15 dBm) and reads a level only once its last two 1 ns windows agree within 0.01 dB, and fails otherwise (see R16 for the levels it judges).
+     - ``signoff run``: the last two windows agree within 0.0053 dB at worst, and the input P1dB is 11.26 dBm at tt.
+
+The landings with the RF model, the drawn cores and the model were reviewed in turn by one fresh reviewer, who reran CI and the chain over the band. Three minor cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 28 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Run or test, and result
+   * - R16
+     - The p1db bench could not report a state other than the reference, because in state 31 its 15 dBm level had not settled, and its 11 CPU minutes set CI's wall time.
+     - C
+     - The settling rule applies up to the first level past 1 dB compression, the small-signal gain comes from an ac run, the run stops after 12 dBm once that level is compressed, and the state is a parameter. ``make p1db-states`` records the other states outside CI.
+     - The bench took 2 minutes 58 seconds of CPU at tt against 9 minutes 16 seconds for the old one under the same load. ``make p1db-states`` at tt on the extracted cores: state 0 11.26 dBm, state 31 11.48 dBm, and state 18, whose off switches see the largest swing (0.321 V peak across the arm switch of the 22.5 degree bit at 0 dBm available), 10.85 dBm.
+   * - R17
+     - Rows of this review quoted figures of earlier cuts as present ones.
+     - C
+     - Every row gives the present design's figures, or says that it gives the first cut's.
+     - Reading, after the band redesign.
+   * - R18
+     - The input_p1db row is measured on the extracted cores, while the specification asks for it on the schematic.
+     - C
+     - The datasheet says that the row runs on the extracted cores, and ``make p1db-states`` also records state 0 on the schematic cores with their wire loads.
+     - ``make p1db-states``: 11.83 dBm on the schematic cores against 11.26 dBm on the extracted ones, at tt in state 0.
 
 Changes on the RF model
 -----------------------
@@ -259,7 +286,7 @@ A reviewer who got only the specification, the plan and a description of these c
 Crossings
 ---------
 
-``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings of process, passives, supply and temperature that the specification's ranges allow, with the 90 and 45 degree cores extracted and the core switches on the RF model. Every row holds at each of them. The smallest margin is the 90 degree band at ff with bcs passives, 1.08 V and 85 C, 3.7 degrees below 100.
+``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings of process, passives, supply and temperature that the specification's ranges allow, with the 90 and 45 degree cores extracted, the core switches on the RF model, and the refitted bits in the chosen order. Every row holds at each of them. The smallest margin is the 90 degree band at ff with wcs passives, 1.32 V and -40 C, 3.31 degrees above 80.
 
 .. list-table::
    :header-rows: 1
@@ -272,40 +299,40 @@ Crossings
      - Insertion loss
      - Return loss in, out
    * - ff, bcs, 1.08 V, 85 C
-     - 90.05
-     - 88.89 to 96.27
-     - 0.59
-     - 0.30
-     - 9.52
-     - 20.0, 17.6
+     - 89.89
+     - 88.02 to 95.64
+     - 0.65
+     - 0.35
+     - 9.49
+     - 20.0, 21.6
    * - ss, bcs, 1.08 V, 85 C
-     - 89.30
-     - 89.47 to 96.20
-     - 0.96
-     - 0.40
-     - 10.41
-     - 16.3, 16.1
+     - 90.29
+     - 88.12 to 95.35
+     - 0.88
+     - 0.39
+     - 10.25
+     - 18.5, 21.5
    * - ss, bcs, 1.08 V, -40 C
-     - 89.62
-     - 88.15 to 95.78
-     - 0.52
-     - 0.26
-     - 9.03
-     - 19.6, 18.0
+     - 89.52
+     - 88.36 to 94.98
+     - 0.89
+     - 0.41
+     - 9.02
+     - 20.6, 22.8
    * - ff, wcs, 1.32 V, -40 C
-     - 90.54
-     - 85.40 to 94.82
-     - 1.33
-     - 0.63
-     - 7.38
-     - 19.8, 19.2
-   * - ff, wcs, 1.08 V, 85 C
-     - 89.33
-     - 88.00 to 94.77
-     - 1.04
+     - 89.39
+     - 83.31 to 92.90
+     - 1.05
      - 0.46
-     - 9.39
-     - 19.2, 18.5
+     - 7.23
+     - 21.4, 18.6
+   * - ff, wcs, 1.08 V, 85 C
+     - 89.85
+     - 87.01 to 91.91
+     - 0.78
+     - 0.42
+     - 9.24
+     - 19.3, 22.3
 
 Angles are in degrees and losses in dB.
 

@@ -18,40 +18,59 @@ The figures below come from `signoff run signoff/nisku.toml` as `make test` runs
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Worst (corner) | Margin |
 |---|---|---|---|---|---|---|---|
-| 90 degree step after trim (deg) | 85 to 95 | 89.76 | 89.80 | 90.12 | 89.92 | 89.76 (tt) | 4.76 |
-| 90 degree step, least from 9 to 15 GHz, default codes (deg) | at least 80 | 87.22 | 88.00 | 88.24 | 84.92 | 84.92 (ff_cold) | 4.92 |
-| 90 degree step, greatest from 9 to 15 GHz, default codes (deg) | at most 100 | 95.28 | 94.87 | 94.79 | 95.38 | 95.38 (ff_cold) | 4.62 |
-| rms phase error over 32 states after trim (deg) | at most 7 | 0.54 | 0.65 | 0.36 | 0.35 | 0.65 (ss_hot) | 6.35 |
-| worst state phase error after trim (deg) | at most 11.25 | 0.80 | 1.24 | 0.77 | 0.77 | 1.24 (ss_hot) | 10.01 |
-| insertion loss, worst state after trim (dB) | at most 18 | 8.48 | 10.19 | 8.98 | 7.41 | 10.19 (ss_hot) | 7.81 |
-| rms amplitude error over 32 states after trim (dB) | at most 1.5 | 0.41 | 0.40 | 0.41 | 0.37 | 0.41 (tt) | 1.09 |
-| input return loss, worst state after trim (dB) | at least 10 | 21.4 | 16.2 | 20.4 | 20.6 | 16.2 (ss_hot) | 6.2 |
-| output return loss, worst state after trim (dB) | at least 10 | 18.7 | 16.1 | 18.4 | 17.8 | 16.1 (ss_hot) | 6.1 |
-| worst state phase error, default codes (deg) | at most 11.25 | 1.06 | | | | 1.06 (tt) | 10.19 |
+| 90 degree step after trim (deg) | 85 to 95 | 89.83 | 90.40 | 89.39 | 89.40 | 89.39 (ss_cold) | 4.39 |
+| 90 degree step, least from 9 to 15 GHz, default codes (deg) | at least 80 | 86.17 | 87.13 | 86.29 | 85.94 | 85.94 (ff_cold) | 5.94 |
+| 90 degree step, greatest from 9 to 15 GHz, default codes (deg) | at most 100 | 93.14 | 92.25 | 92.45 | 94.63 | 94.63 (ff_cold) | 5.37 |
+| rms phase error over 32 states after trim (deg) | at most 7 | 0.49 | 0.39 | 0.56 | 0.46 | 0.56 (ss_cold) | 6.44 |
+| worst state phase error after trim (deg) | at most 11.25 | 0.83 | 0.84 | 1.21 | 0.89 | 1.21 (ss_cold) | 10.04 |
+| insertion loss, worst state after trim (dB) | at most 18 | 8.35 | 10.01 | 8.86 | 7.37 | 10.01 (ss_hot) | 7.99 |
+| rms amplitude error over 32 states after trim (dB) | at most 1.5 | 0.50 | 0.53 | 0.49 | 0.46 | 0.53 (ss_hot) | 0.97 |
+| input return loss, worst state after trim (dB) | at least 10 | 20.1 | 19.0 | 20.9 | 19.8 | 19.0 (ss_hot) | 9.0 |
+| output return loss, worst state after trim (dB) | at least 10 | 20.5 | 21.8 | 23.7 | 17.1 | 17.1 (ff_cold) | 7.1 |
+| worst state phase error, default codes (deg) | at most 11.25 | 1.34 | | | | 1.34 (tt) | 9.91 |
 | static supply current (uA) | at most 10 | 0.025 | | | | 0.025 (tt) | 9.975 |
-| input P1dB, reference state (dBm, stretch) | at least 0 | 10.6 | | | | 10.6 (tt) | 10.6 |
+| input P1dB, reference state (dBm, stretch) | at least 0 | 11.26 | | | | 11.26 (tt) | 11.26 |
 | model against transistors, worst bit step difference (deg) | at most 2 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) | 2.00 |
-| rms phase error from 9 to 15 GHz after trim, model (deg, stretch) | at most 10 | 23.15 | 24.15 | 24.03 | 19.81 | 24.15 (ss_hot) | missed by 14.15 |
+| rms phase error from 9 to 15 GHz after trim, model (deg, stretch) | at most 10 | 7.57 | 8.17 | 8.64 | 5.24 | 8.64 (ss_cold) | 1.36 |
 
-Under mismatch at tt, the rms phase error after trim stays between 0.51 and 0.58 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.017 degree over 30 samples. The model rows come from the model bench, which builds the Tcl S-parameter model of the chain from each bit simulated alone and compares it with the chain on transistors. The stretch row for the rms phase error over the band is missed at every corner, mostly by the dispersion of the 180 degree bit. [doc/datasheet.rst](doc/datasheet.rst) is the reference manual for integration: pins, operating conditions, the trim procedure, results from minimum to maximum over the corners, the figures over the band from `make sweep`, the model, curves and layout.
+Under mismatch at tt, the rms phase error after trim stays between 0.47 and 0.50 degree over 10 samples, and the 90 degree step before trim has a sigma of 0.020 degree over 30 samples. The model rows come from the model bench, which builds the Tcl S-parameter model of the chain from each bit simulated alone and compares it with the chain on transistors. Against the previous design (one-T 180 degree bit, order 11.25, 180, 45, 90, 22.5) the band row fell from 19.81 to 24.15 degrees to 5.24 to 8.64 degrees and is now met at every corner, and every binding margin kept at least two thirds of its earlier value. The input P1dB row is measured on the extracted cores; `make p1db-states` records 11.83 dBm for state 0 on the schematic cores. [doc/datasheet.rst](doc/datasheet.rst) is the reference manual for integration: pins, operating conditions, the trim procedure, results from minimum to maximum over the corners, the figures over the band from `make sweep`, the model, curves and layout.
+
+Over the band the figures come from `make sweep` (the whole chain on transistors in all 32 states from 9 to 15 GHz at each corner's trim codes, extracted cores). They are the project's own and gate nothing. The 10 dB return loss and the 1.5 dB rms amplitude error of the specification hold at 12 GHz; over 9 to 15 GHz the 90 degree bit's reference state, a shunt susceptance, takes the return loss below 10 dB at the band edges (doc/design_review.rst, R19).
+
+| Worst over the band | Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| rms phase error after trim (deg) | 9 to 15 GHz | 7.57 | 8.17 | 8.64 | 5.24 |
+| | 10.7 to 12.75 GHz | 1.01 | 1.08 | 1.10 | 1.12 |
+| worst state error after trim (deg) | 9 to 15 GHz | 11.26 | 12.33 | 13.93 | 8.21 |
+| | 10.7 to 12.75 GHz | 1.85 | 2.15 | 2.01 | 2.35 |
+| insertion loss (dB) | 9 to 15 GHz | 11.40 | 13.59 | 12.22 | 10.31 |
+| | 10.7 to 12.75 GHz | 9.31 | 11.03 | 9.89 | 8.35 |
+| rms amplitude error (dB) | 9 to 15 GHz | 1.37 | 1.56 | 1.44 | 1.27 |
+| | 10.7 to 12.75 GHz | 0.77 | 0.83 | 0.78 | 0.72 |
+| input return loss (dB) | 9 to 15 GHz | 9.17 | 10.36 | 10.11 | 8.43 |
+| | 10.7 to 12.75 GHz | 14.13 | 14.94 | 14.93 | 12.41 |
+| output return loss (dB) | 9 to 15 GHz | 7.72 | 7.90 | 7.68 | 7.77 |
+| | 10.7 to 12.75 GHz | 12.72 | 15.70 | 14.16 | 11.68 |
+
+The worst rms phase error falls at 15 GHz at every corner, where the 180 degree bit errs 4.7 to 9.2 degrees in the chain after trim (model bench: bit180_band_err_deg and the other bits' band errors).
 
 The specification names the 90 degree band rows on the schematic. `make band-schematic` runs the same bench with the schematic cores and their wire loads, which are taken from the extraction (spice/bit90.spice, spice/bit45.spice).
 
 | 90 degree step from 9 to 15 GHz, schematic cores (deg) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| least | at least 80 | 87.63 | 89.03 | 88.94 | 85.48 |
-| greatest | at most 100 | 96.48 | 96.04 | 96.06 | 96.52 |
+| least | at least 80 | 86.58 | 88.34 | 86.68 | 86.35 |
+| greatest | at most 100 | 95.59 | 94.84 | 94.95 | 95.40 |
 
-`signoff run signoff/cores.toml` checks the two drawn cores: KLayout DRC with the kit's deck, Magic and Netgen LVS, extraction, and each core alone between 50 ohm ports at the code nearest its nominal step. It also plants a layout fault (a trim unit of the 90 degree core shorted onto the other plate bus) and requires LVS to refuse it. `signoff run signoff/nisku.toml` plants two circuit faults from tests/cases, the 22.5 degree core's main capacitor drawn at the 180 degree core's size and the 180 degree core's input high-pass switches driven from c instead of cb, and requires the row for the worst state error at default codes to fail under each (18.38 and 71.08 degrees against 11.25 at tt). doc/design_review.rst gives the model figures that each fault moves.
+`signoff run signoff/cores.toml` checks the two drawn cores: KLayout DRC with the kit's deck, Magic and Netgen LVS, extraction, and each core alone between 50 ohm ports at the code nearest its nominal step. It also plants a layout fault (a trim unit of the 90 degree core shorted onto the other plate bus) and requires LVS to refuse it. `signoff run signoff/nisku.toml` plants two circuit faults from tests/cases, the 22.5 degree core's ten main capacitor units drawn at 4 um in place of 2 um and the 180 degree core's input high-pass switches driven from c instead of cb, and requires the row for the worst state error at default codes to fail under each (18.64 and 64.16 degrees against 11.25 at tt). doc/design_review.rst gives the model figures that each fault moves.
 
 | Core step at 12 GHz, nearest code (deg) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| 90 degree core, extracted | 85 to 95 | 89.81 | 90.24 | 90.34 | 89.71 |
-| 90 degree core, schematic with wire loads | | 89.91 | 90.59 | 90.65 | 89.55 |
-| 45 degree core, extracted | 40 to 50 | 44.99 | 44.74 | 45.57 | 44.66 |
-| 45 degree core, schematic with wire loads | | 44.79 | 44.75 | 45.44 | 44.34 |
+| 90 degree core, extracted | 85 to 95 | 89.81 | 90.23 | 90.34 | 89.71 |
+| 90 degree core, schematic with wire loads | | 89.91 | 90.58 | 90.65 | 89.55 |
+| 45 degree core, extracted | 40 to 50 | 45.55 | 44.65 | 45.46 | 44.79 |
+| 45 degree core, schematic with wire loads | | 44.56 | 44.74 | 45.47 | 44.85 |
 
-The crossings of process, passives, supply and temperature were run once outside CI (`make crossings`), and every row holds at each of them (doc/design_review.rst).
+The crossings of process, passives, supply and temperature were run once outside CI (`make crossings`), and every row holds at each of them, the least margin being the 90 degree band at ff with wcs passives, 1.32 V and -40 C (83.31 degrees, doc/design_review.rst).
 
 ## Default trim codes
 
@@ -59,11 +78,11 @@ Each bit's default code is fixed by the design in spice/default_codes.spice. The
 
 | Bit | Default code | Step per code at tt (deg) | Codes picked by the trim bench (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|---|---|
-| 180 | 1 | 1.5 | 2, 0, 0, 3 |
-| 90 | 2 | -1.0 | 2, 1, 1, 3 |
-| 45 | 1 | 1.6 | 1, 1, 1, 1 |
-| 22.5 | 1 | 0.8 | 1, 2, 1, 1 |
-| 11.25 | 1 | 1.1 | 1, 3, 1, 1 |
+| 180 | 2 | 1.74 | 2, 1, 1, 2 |
+| 90 | 2 | -1.00 | 2, 1, 2, 3 |
+| 45 | 1 | 0.98 | 0, 1, 1, 0 |
+| 22.5 | 1 | 0.80 | 1, 2, 2, 1 |
+| 11.25 | 1 | 1.05 | 1, 2, 1, 1 |
 
 A higher code adds capacitance, which lengthens the step of every bit except the 90 degree bit, whose trim sits on the resonator and shortens it.
 
@@ -98,7 +117,8 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
 | `make p1db-states` | input P1dB at tt of state 0, state 31 and the state whose off switches see the largest swing, and of state 0 on the schematic cores, in build/p1db_states/, outside CI |
 | `make layout`, `make layout-png` | the GDS of the drawn 90 and 45 degree cores in build/gds/ from layout/bit90_core.tcl and layout/bit45_core.tcl, and their pictures doc/bit90_core.png and doc/bit45_core.png |
-| `make sweep` | the trim and model benches at the four corners, then the whole chain's 32 states from 9 to 15 GHz at each corner's trim codes, with a table in build/sweep/sweep.txt, outside CI (about 12 minutes) |
+| `make sweep` | the trim and model benches at the four corners, then the whole chain's 32 states from 9 to 15 GHz at each corner's trim codes, with a table in build/sweep/sweep.txt of the worst figures over 9 to 15 GHz and over 10.7 to 12.75 GHz and of each bit's band error, outside CI (about 12 minutes) |
+| `make order` | the model bench at the four corners, then the band rms and the 90 degree band of all 120 chain orders on those tables and on ideal networks at the typical, slow and fast cmim, in build/order/orders.txt, outside CI (about 10 minutes) |
 | `make touchstone` | one .s2p file a state and corner in build/touchstone/ from the runs of `make sweep` |
 | `make plots` | the datasheet's curves in doc/ from the runs of `make test` and `make sweep`, with one schematic run of the model bench; needs gnuplot (Debian's gnuplot-nox) |
 
