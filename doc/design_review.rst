@@ -76,7 +76,7 @@ Review of the plan
      - The CI estimate left out the reruns of planted faults.
      - C
      - None needed in the circuit. Every fault is aimed at the shortest row that catches it.
-     - ``make test``: the two circuit faults rerun function_typical at tt in 39 s, and the layout fault of the cores in 5 s. The whole ``make test``, with the model bench at every corner, took 20 minutes on 8 cores while another job used 2 of them.
+     - ``make test``: the two circuit faults rerun function_typical at tt in 38 s, and the layout fault of the cores in 5 s. The whole ``make test``, with the model bench at every corner, took 15 minutes on 8 cores while other jobs used 3 of them.
 
 Second reading of the plan
 --------------------------
