@@ -131,6 +131,9 @@ if {[llength $argv] != 1} {
     error "usage: tclsh tcl/order_study.tcl RUNS, where RUNS holds signoff sim runs of the model bench"
 }
 set runs [lindex $argv 0]
+if {![info exists ::env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
 set top [file join $root build order]
 set defaults [nisku::bench::default_codes $root]
 
@@ -140,7 +143,6 @@ foreach {name scale} {ideal_tt 1.0 ideal_slow_cmim 1.1 ideal_fast_cmim 0.9} {
     set directory [file join $top $name]
     file delete -force $directory
     file mkdir $directory
-    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     nisku::bench::write_spiceinit $directory $root
     foreach bit [nisku::trim::bits] {
         set commands {}
