@@ -139,6 +139,12 @@ Wire loads of the redrawn 45 degree core
 Arm inductor against the extracted load on m
    An L2 of 0.7 nH, resonant with C3 and the extra 32 fF on m, raised the reference return loss of the extracted 45 degree bit from 27.2 to 37.0 dB at tt and from 22.8 to 30.4 dB at ss_hot, but also raised the step by 3.3 degrees. Bringing the step back with an L1 of 252 pH dropped the delayed return loss at ss_hot from 24.5 to 21.8 dB. L2 therefore stays at 0.8 nH and L1 at 274.7 pH, which keep code 1 at 44.94 degrees at tt on the extracted core.
 
+Bypass-side arm switches moved by the redraw
+   The 45 degree core was redrawn by shifting every coordinate above and below the array by 4 um, and the shift also moved the x coordinate of the two halves of Q3, whose transistor calls carry x before y. KLayout reported V1.c1, Act.b, Cnt.b, M1.b, M1.e, M2.b and V1.c around the arm switches and the bypass, and the extraction shorted m to vss. Q3 is back at its x of 5.64 um.
+
+TopVia2 on a 2 um capacitor unit
+   LVS counted five cmim in the layout against four in the schematic, with the top plates of the three trim units unconnected, and the cores bench then failed its operating point at every corner. The TopVia2 area was drawn as large as the 1.64 um TopMetal1 plate of a 2 um unit, which holds no cut. It is now 1.9 um square, inside the 2 um MIM, as on the old 2.7 um units, and DRC and LVS pass.
+
 Model and sweeps
 ----------------
 
