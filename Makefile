@@ -15,7 +15,7 @@ unit:
 
 sim:
 	$(SIGNOFF) sim signoff/nisku.toml chain --corner tt
-	$(TCLSH) tcl/state_table.tcl $(RUNS)/nisku.sim.chain/spec/chain/tt
+	$(TCLSH) scripts/state_table.tcl $(RUNS)/nisku.sim.chain/spec/chain/tt
 
 # each bit alone at 12 GHz, both states
 bits:
@@ -34,7 +34,7 @@ band-schematic:
 	done
 
 netlist:
-	$(TCLSH) tcl/check_netlist.tcl
+	$(TCLSH) scripts/check_netlist.tcl
 
 # kind models does not check that every corner ran, so the values are counted here
 test: layout unit netlist
@@ -42,7 +42,7 @@ test: layout unit netlist
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
-	$(TCLSH) tcl/check_corners.tcl signoff/nisku.limits.toml $(RUNS)/nisku/spec/values.csv signoff/pending || status=1; \
+	$(TCLSH) scripts/check_corners.tcl signoff/nisku.limits.toml $(RUNS)/nisku/spec/values.csv signoff/pending || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
@@ -71,30 +71,30 @@ bridge:
 
 # once before the corners are closed, outside CI
 crossings: layout
-	$(TCLSH) tcl/crossings.tcl
+	$(TCLSH) scripts/crossings.tcl
 
 # the whole chain over the band at each corner's trim codes, beside the model, outside CI
 sweep: layout
-	$(TCLSH) tcl/sweep.tcl
+	$(TCLSH) scripts/sweep.tcl
 
 # every chain order on the model, the bits of the tree at the four corners beside ideal networks
 order: layout
 	rm -rf build/order
 	$(SIGNOFF) sim signoff/nisku.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/order/runs
-	$(TCLSH) tcl/order_study.tcl build/order/runs
+	$(TCLSH) scripts/order_study.tcl build/order/runs
 
 # input P1dB at tt of state 0, state 31 and the state whose off switches swing most, and of state 0
 # on the schematic cores, outside CI
 p1db-states: layout
-	$(TCLSH) tcl/p1db_states.tcl
+	$(TCLSH) scripts/p1db_states.tcl
 
 # one .s2p a state and corner from that sweep
 touchstone:
-	$(TCLSH) tcl/touchstone_files.tcl
+	$(TCLSH) scripts/touchstone_files.tcl
 
 # datasheet curves from make test and make sweep, and one schematic model run at tt
 plots:
 	rm -rf build/plots/model_schematic
 	$(SIGNOFF) sim signoff/nisku.toml model --corner tt --schematic --samples 0 --at schematic_cores=1 --out build/plots/model_schematic
-	$(TCLSH) tcl/plot_data.tcl
+	$(TCLSH) scripts/plot_data.tcl
 	for plot in phases losses bit90 mismatch bit_errors; do gnuplot plots/$$plot.gp || exit 1; done

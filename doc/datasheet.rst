@@ -135,7 +135,7 @@ Trim
 
 Each bit's main capacitor has two switched cap_cmim units of weight 1 and 2. The trim procedure needs a 12 GHz measurement of the whole shifter: S21 of the 32 states at the default codes, and for each bit the S21 of state 0 and of the state with only that bit set, at each of its four codes with the other bits at their defaults. From these it predicts the error of every state for each of the 1024 code sets and keeps the set with the least worst-state error, breaking ties by the rms error and then by the lower code sum. One code set serves all 32 states of a die.
 
-The procedure is in the nisku Tcl package (tcl/trim.tcl)::
+The procedure is in the nisku Tcl package (tcl/nisku/trim.tcl)::
 
     lappend auto_path tcl
     package require nisku
@@ -147,7 +147,7 @@ The procedure is in the nisku Tcl package (tcl/trim.tcl)::
     set pick [nisku::trim::pick_codes $default_errors $steps {180 2 90 2 45 1 22 1 11 1}]
     dict get $pick codes
 
-The trim bench (tcl/trim_bench.tcl) runs this procedure on the transistors at every corner, and the model bench runs it on the model's 12 GHz prediction (``nisku::model::trim``). Both pick the same codes at every corner.
+The trim bench (benches/trim_bench.tcl) runs this procedure on the transistors at every corner, and the model bench runs it on the model's 12 GHz prediction (``nisku::model::trim``). Both pick the same codes at every corner.
 
 .. list-table:: Codes picked by the trim bench, ``signoff run signoff/nisku.toml``
    :header-rows: 1
@@ -433,7 +433,7 @@ The specification holds return loss and amplitude error at 12 GHz. Over the band
 Model
 -----
 
-The model of the whole shifter is part of the nisku Tcl package (tcl/model.tcl). It holds the complex two-port S-parameters (S11, S21, S12, S22) of every bit in both states at each of its four codes, from 9 to 15 GHz in 50 MHz steps. The model bench fills these tables by simulating each bit alone between 50 ohm ports by ngspice .sp at the corner of the run, and the chain is the product of the bits' transfer matrices in the order that spice/nisku.spice instantiates them, so the reflections between bits are carried. The bench also simulates the whole chain on transistors in its 32 states at 12 GHz at the default codes and compares every bit's step in the two.
+The model of the whole shifter is part of the nisku Tcl package (tcl/nisku/model.tcl). It holds the complex two-port S-parameters (S11, S21, S12, S22) of every bit in both states at each of its four codes, from 9 to 15 GHz in 50 MHz steps. The model bench fills these tables by simulating each bit alone between 50 ohm ports by ngspice .sp at the corner of the run, and the chain is the product of the bits' transfer matrices in the order that spice/nisku.spice instantiates them, so the reflections between bits are carried. The bench also simulates the whole chain on transistors in its 32 states at 12 GHz at the default codes and compares every bit's step in the two.
 
 At small signal each bit is a linear two-port, and the bits meet only at their RF ports, because their supply and control pins carry DC. The cascade of the tables therefore reproduces the chain. The largest difference of any bit's step at 12 GHz is 0.0000 degree (printed to four decimals) at every corner in ``signoff run``, against the specification's 2 degrees, and over the band the model and ``make sweep`` agree to the printed digit. The model leaves out what a small-signal table cannot hold: compression, and the mismatch between dies (the tables belong to one die).
 
@@ -482,7 +482,7 @@ A system model can use the tables directly::
 Curves
 ------
 
-``make plots`` draws these from the runs of ``make test`` and ``make sweep``, with one schematic run of the model bench at tt (the generators are tcl/plot_data.tcl and plots/). Every transistor curve has the 90 and 45 degree cores extracted unless it says otherwise.
+``make plots`` draws these from the runs of ``make test`` and ``make sweep``, with one schematic run of the model bench at tt (the generators are scripts/plot_data.tcl and plots/). Every transistor curve has the 90 and 45 degree cores extracted unless it says otherwise.
 
 .. figure:: phases.png
 

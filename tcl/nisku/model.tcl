@@ -3,7 +3,7 @@ namespace eval nisku::model {
     variable order {}
     variable weights {180 16 90 8 45 4 22 2 11 1}
     variable ports {s11 s21 s12 s22}
-    variable top_level [file join [file dirname [file dirname [file normalize [info script]]]] spice nisku.spice]
+    variable top_level [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] spice nisku.spice]
 }
 
 # bits from rfin to rfout in the order that the top level instantiates them

@@ -1,4 +1,4 @@
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require nisku
 
 set root [pwd]
@@ -128,7 +128,7 @@ proc ideal_deck {root bit scale} {
 }
 
 if {[llength $argv] != 1} {
-    error "usage: tclsh tcl/order_study.tcl RUNS, where RUNS holds signoff sim runs of the model bench"
+    error "usage: tclsh scripts/order_study.tcl RUNS, where RUNS holds signoff sim runs of the model bench"
 }
 set runs [lindex $argv 0]
 if {![info exists ::env(PDK_ROOT)]} {

@@ -1,8 +1,8 @@
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require nisku
 
 if {[llength $argv] != 1} {
-    error "usage: tclsh tcl/state_table.tcl RUN_FOLDER"
+    error "usage: tclsh scripts/state_table.tcl RUN_FOLDER"
 }
 set rows [nisku::chain::read_states [lindex $argv 0] state]
 set figures [nisku::chain::summary $rows]

@@ -1,4 +1,4 @@
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require nisku
 
 set root [pwd]

@@ -1,4 +1,4 @@
-lappend auto_path [file join [file dirname [file normalize [info script]]]]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require nisku
 
 # corners that the specification's ranges allow beyond the four of the limits
@@ -38,7 +38,7 @@ foreach {name process passives vdd temp} $crossings {
     set ::env(SIGNOFF_DIR) $directory
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $cells
-    set trim [exec tclsh [file join $root tcl trim_bench.tcl]]
+    set trim [exec tclsh [file join $root benches trim_bench.tcl]]
 
     set band [file join $directory bit90]
     file copy -force [file join $directory .spiceinit] $band
@@ -51,7 +51,7 @@ foreach {name process passives vdd temp} $crossings {
     exec ngspice -b run.sp >& run.log
     cd $root
     set ::env(SIGNOFF_DIR) $band
-    set steps [exec tclsh [file join $root tcl bit90_post.tcl]]
+    set steps [exec tclsh [file join $root benches bit90_post.tcl]]
 
     foreach line [split "$trim\n$steps" "\n"] {
         if {[regexp {^(bit90_step_deg|worst_state_err_deg|rms_phase_deg|il_max_db|rms_amp_db|rl_in_min_db|rl_out_min_db|step_min_deg|step_max_deg|step_f0_deg) = (\S+)$} $line -> figure value]} {

@@ -93,8 +93,9 @@ Under mismatch, the search run and the final run of the trim bench must see one 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: the leaf cores and the driver (kit devices only), the inductor and line models, the bit levels and the top level nisku |
-| benches/ | plain ngspice decks: chain, bit90, idd, p1db, and the bits and bridge diagnostics |
-| tcl/ | the nisku Tcl package (figures, S-parameter files, trim search, band steps, the S-parameter model of the chain, Touchstone files, compression) and the scripts that the benches and make targets call |
+| benches/ | plain ngspice decks (chain, bit90, idd, p1db, cores, and the bits and bridge diagnostics), each beside the script that reads its output, and the trim and model command benches |
+| tcl/nisku/ | the nisku Tcl package: figures, S-parameter files, trim search, band steps, the S-parameter model of the chain, Touchstone files, compression and the netlist rules |
+| scripts/ | the scripts that make targets call |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
 | signoff/ | the signoff configurations (nisku.toml for the chain, cores.toml for the drawn cores), the locked limits and the pending list |
 | layout/ | the Magic scripts of the drawn 90 and 45 degree cores, with their shared drawing procedures, the rhigh layer fix-up and the picture script |
@@ -122,4 +123,4 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make touchstone` | one .s2p file a state and corner in build/touchstone/ from the runs of `make sweep` |
 | `make plots` | the datasheet's curves in doc/ from the runs of `make test` and `make sweep`, with one schematic run of the model bench; needs gnuplot (Debian's gnuplot-nox) |
 
-Kind models in signoff checks neither that every corner ran nor that a block is transistors. `make test` therefore counts the values of every binding row at every corner (tcl/check_corners.tcl) and reads every leaf block for kit devices only and every level for subcircuits and wire loads only (tcl/check_netlist.tcl).
+Kind models in signoff checks neither that every corner ran nor that a block is transistors. `make test` therefore counts the values of every binding row at every corner (scripts/check_corners.tcl) and reads every leaf block for kit devices only and every level for subcircuits and wire loads only (scripts/check_netlist.tcl).
