@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORES := bit90_core bit45_core
+CORES := bit180_core bit90_core bit45_core bit22_core bit11_core driver
 
-.PHONY: all sim unit netlist test bits bit90-corners band-schematic bridge crossings clean layout layout-png sweep touchstone plots order p1db-states
+.PHONY: all sim unit netlist test bits bit90-corners band-schematic cores-schematic bridge crossings clean layout layout-png sweep touchstone plots order p1db-states
 
 all: unit
 
@@ -33,6 +33,10 @@ band-schematic:
 	    $(SIGNOFF) sim signoff/nisku.toml bit90 --schematic --samples 0 --at schematic_cores=1 --corner $$corner || exit 1; \
 	done
 
+# each drawn core's step on its schematic with the level's wire loads, beside the extraction of make test
+cores-schematic:
+	$(SIGNOFF) sim signoff/cores.toml cores --schematic --at schematic_cores=1 --corner tt,ss_hot,ss_cold,ff_cold
+
 netlist:
 	$(TCLSH) scripts/check_netlist.tcl
 
@@ -52,11 +56,11 @@ clean:
 layout: $(CORES:%=build/gds/%.gds)
 
 # load would pick up stale .mag files of the cells, so every build starts from an empty folder
-build/gds/%_core.gds: layout/%_core.tcl layout/draw.tcl layout/rhigh_layers.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
 	rm -rf build/magic/$*
 	mkdir -p build/magic/$* build/gds
-	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*_core.tcl > magic.log 2>&1
-	$(PYTHON_EXE) layout/rhigh_layers.py build/magic/$*/$*_core.gds $@
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	$(PYTHON_EXE) layout/rhigh_layers.py build/magic/$*/$*.gds $@
 
 layout-png: layout
 	for core in $(CORES); do \

@@ -21,7 +21,7 @@ vt180_1 drive180_1 0 {vdd*floor(code180/2)}
 rt180_1 drive180_1 trim180_1 1k
 vt180_0 drive180_0 0 {vdd*(code180-2*floor(code180/2))}
 rt180_0 drive180_0 trim180_0 1k
-xbit180 in180 out180 phase180 trim180_1 trim180_0 vdd 0 bit180
+xbit180 in180 out180 phase180 trim180_1 trim180_0 vdd 0 bit180 wire={schematic_cores}
 vport1 in180 0 dc 0 ac 1 portnum 1 z0 50
 vport2 out180 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -54,7 +54,7 @@ vt22_1 drive22_1 0 {vdd*floor(code22/2)}
 rt22_1 drive22_1 trim22_1 1k
 vt22_0 drive22_0 0 {vdd*(code22-2*floor(code22/2))}
 rt22_0 drive22_0 trim22_0 1k
-xbit22 in22 out22 phase22 trim22_1 trim22_0 vdd 0 bit22
+xbit22 in22 out22 phase22 trim22_1 trim22_0 vdd 0 bit22 wire={schematic_cores}
 vport7 in22 0 dc 0 ac 1 portnum 7 z0 50
 vport8 out22 0 dc 0 ac 0 portnum 8 z0 50
 
@@ -65,7 +65,7 @@ vt11_1 drive11_1 0 {vdd*floor(code11/2)}
 rt11_1 drive11_1 trim11_1 1k
 vt11_0 drive11_0 0 {vdd*(code11-2*floor(code11/2))}
 rt11_0 drive11_0 trim11_0 1k
-xbit11 in11 out11 phase11 trim11_1 trim11_0 vdd 0 bit11
+xbit11 in11 out11 phase11 trim11_1 trim11_0 vdd 0 bit11 wire={schematic_cores}
 vport9 in11 0 dc 0 ac 1 portnum 9 z0 50
 vport10 out11 0 dc 0 ac 0 portnum 10 z0 50
 

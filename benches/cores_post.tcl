@@ -2,7 +2,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require nisku
 
 set directory $::env(SIGNOFF_DIR)
-foreach bit {90 45} {
+foreach bit {180 90 45 22 11} {
     set pairs {}
     for {set code 0} {$code < 4} {incr code} {
         set pair {}

@@ -8,7 +8,6 @@ set bits [nisku::trim::bits]
 
 # signoff's header comes last, so that a parameter set with --at wins over the deck's own
 proc bit_netlist {root bit} {
-    set wire [expr {$bit in {90 45} ? " wire={schematic_cores}" : ""}]
     return [join [list \
         "nisku model, bit $bit alone between 50 ohm ports" \
         ".include $::env(SIGNOFF_NETLIST)" \
@@ -26,7 +25,7 @@ proc bit_netlist {root bit} {
         "rtrim_1 drive_1 trim_1 1k" \
         "vtrim_0 drive_0 0 {vdd*(code-2*floor(code/2))}" \
         "rtrim_0 drive_0 trim_0 1k" \
-        "xbit in out phase trim_1 trim_0 vdd 0 bit$bit$wire" \
+        "xbit in out phase trim_1 trim_0 vdd 0 bit$bit wire={schematic_cores}" \
         "vport1 in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 out 0 dc 0 ac 0 portnum 2 z0 50" \
         ".include $::env(SIGNOFF_HEADER)" \

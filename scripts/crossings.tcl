@@ -15,7 +15,7 @@ file delete -force $top
 file mkdir $top
 
 # drawn cores as signoff extracts them, the rest from their schematics
-set drawn {bit90_core bit45_core}
+set drawn {driver bit180_core bit90_core bit45_core bit22_core bit11_core}
 exec signoff extract [file join $root signoff cores.toml] {*}$drawn >@ stdout 2>@ stderr
 set cells [file join $top cells.spice]
 set handle [open $cells w]

@@ -41,11 +41,10 @@ xct1_1 unit1 m cap_cmim w=2.4u l=2.4u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
 
 * arm capacitor
-* with q3, q2 and the wiring the node m holds about 70 fF, above 2 l1/z0^2 (63 fF), so that the
-* reference state's phase slope matches the delayed state's
+* two units, because the gate wiring of the drawn q1 adds shunt capacitance at in and out in the reference
+* state alone, and one unit less on m offsets it, which keeps the step flat over the band
 xc3_0 m vss cap_cmim w=2.4u l=2.4u
 xc3_1 m vss cap_cmim w=2.4u l=2.4u
-xc3_2 m vss cap_cmim w=2.4u l=2.4u
 
 * dc return of in, t and out
 xrt t vss vss rhigh w=0.5u l=5u

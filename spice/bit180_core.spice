@@ -72,28 +72,26 @@ xch1_16 ha hm1 cap_cmim w=7.25u l=7.25u
 xch1_17 ha hm1 cap_cmim w=7.25u l=7.25u
 xch1_18 ha hm1 cap_cmim w=7.25u l=7.25u
 xch1_19 ha hm1 cap_cmim w=7.25u l=7.25u
-xch2_0 hm2 hm1 cap_cmim w=7.25u l=7.25u ; 11 units
+xch2_0 hm2 hm1 cap_cmim w=7.25u l=7.25u ; 10 units, refitted on the drawn core, whose wiring adds about 20 fF across each
 xch2_1 hm2 hm1 cap_cmim w=7.25u l=7.25u
 xch2_2 hm2 hm1 cap_cmim w=7.25u l=7.25u
 xch2_3 hm2 hm1 cap_cmim w=7.25u l=7.25u
 xch2_4 hm2 hm1 cap_cmim w=7.25u l=7.25u
-xch2_5 hm2 hm1 cap_cmim w=7.25u l=7.25u
+xch2_5 hm1 hm2 cap_cmim w=7.25u l=7.25u
 xch2_6 hm1 hm2 cap_cmim w=7.25u l=7.25u
 xch2_7 hm1 hm2 cap_cmim w=7.25u l=7.25u
 xch2_8 hm1 hm2 cap_cmim w=7.25u l=7.25u
 xch2_9 hm1 hm2 cap_cmim w=7.25u l=7.25u
-xch2_10 hm1 hm2 cap_cmim w=7.25u l=7.25u
 xch3_0 hm2 hm3 cap_cmim w=7.25u l=7.25u
 xch3_1 hm2 hm3 cap_cmim w=7.25u l=7.25u
 xch3_2 hm2 hm3 cap_cmim w=7.25u l=7.25u
 xch3_3 hm2 hm3 cap_cmim w=7.25u l=7.25u
 xch3_4 hm2 hm3 cap_cmim w=7.25u l=7.25u
-xch3_5 hm2 hm3 cap_cmim w=7.25u l=7.25u
+xch3_5 hm3 hm2 cap_cmim w=7.25u l=7.25u
 xch3_6 hm3 hm2 cap_cmim w=7.25u l=7.25u
 xch3_7 hm3 hm2 cap_cmim w=7.25u l=7.25u
 xch3_8 hm3 hm2 cap_cmim w=7.25u l=7.25u
 xch3_9 hm3 hm2 cap_cmim w=7.25u l=7.25u
-xch3_10 hm3 hm2 cap_cmim w=7.25u l=7.25u
 xch4_0 hb hm3 cap_cmim w=7.25u l=7.25u
 xch4_1 hb hm3 cap_cmim w=7.25u l=7.25u
 xch4_2 hb hm3 cap_cmim w=7.25u l=7.25u

@@ -43,7 +43,7 @@ xc2_9 t m cap_cmim w=2.0u l=2.0u
 * moves only the delayed state.
 xs0 t gate_trim0 unit0 vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xrgt0 gate_trim0 trim_0 vss rhigh w=0.5u l=5u
-xct0 unit0 m cap_cmim w=2.0u l=2.0u  ; about 0.8 degree a code
+xct0 unit0 m cap_cmim w=2.0u l=2.0u  ; about 0.85 degree a code
 xrt0 unit0 vss vss rhigh w=0.5u l=5u
 xs1 t gate_trim1 unit1 vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xrgt1 gate_trim1 trim_1 vss rhigh w=0.5u l=5u
@@ -52,9 +52,10 @@ xct1_1 unit1 m cap_cmim w=2.0u l=2.0u
 xrt1 unit1 vss vss rhigh w=0.5u l=5u
 
 * arm capacitor
-* with q3, q2 and the wiring the node m holds about 147 fF, a third above 2 l1/z0^2 (108 fF). q1's off
-* capacitance and the wiring across the t steepen the delayed state's phase, and the larger arm steepens
-* the reference state to match, which costs return loss at the band edges.
+* ten units, because the drawn core adds about 23 fF of wiring on m. with q3 and q2 the node m then holds
+* about 135 fF, a fifth above 2 l1/z0^2 (112 fF). q1's off capacitance and the wiring across the t steepen
+* the delayed state's phase, and the larger arm steepens the reference state to match, which costs return
+* loss at the band edges.
 xc3_0 m vss cap_cmim w=2.0u l=2.0u
 xc3_1 m vss cap_cmim w=2.0u l=2.0u
 xc3_2 m vss cap_cmim w=2.0u l=2.0u
@@ -65,9 +66,6 @@ xc3_6 m vss cap_cmim w=2.0u l=2.0u
 xc3_7 m vss cap_cmim w=2.0u l=2.0u
 xc3_8 m vss cap_cmim w=2.0u l=2.0u
 xc3_9 m vss cap_cmim w=2.0u l=2.0u
-xc3_10 m vss cap_cmim w=2.0u l=2.0u
-xc3_11 m vss cap_cmim w=2.0u l=2.0u
-xc3_12 m vss cap_cmim w=2.0u l=2.0u
 
 * dc return of in, t and out
 xrt t vss vss rhigh w=0.5u l=5u

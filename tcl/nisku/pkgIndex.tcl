@@ -11,5 +11,6 @@ package ifneeded nisku 1.0 [list apply {{dir} {
     source [file join $dir compression.tcl]
     source [file join $dir coverage.tcl]
     source [file join $dir netlist.tcl]
+    source [file join $dir settle.tcl]
     package provide nisku 1.0
 }} $dir]
