@@ -3,7 +3,7 @@ Nisku 5-bit passive phase shifter
 
 Nisku is a 5-bit passive phase shifter for the receive channel of a Ku-band phased-array terminal, built on IHP SG13G2. It sets 32 phase states in steps of 11.25 degrees at 12 GHz between 50 ohm ports and draws only leakage from a 1.08 to 1.32 V supply. Five switched networks are cascaded, each selected by sg13_lv_nmos switches in the kit's RF mode and driven by its own pair of CMOS inverters from a static control pin. Every bit carries a 2-bit trim of its main capacitor on static pins, so that one code set a die corrects the step errors that process, supply and temperature leave at 12 GHz.
 
-Figures are at 12 GHz unless a band is named. Each figure names the run that made it and whether it comes from the extracted layout, the schematic or the Tcl model. In every transistor run the 90 and 45 degree cores are simulated from their Magic extraction (wire capacitance), and the 180, 22.5 and 11.25 degree cores and the drivers from their schematics. Lines and inductors are lumped models with a Q of 15 at 12 GHz and lie outside the drawn cores.
+Figures are at 12 GHz unless a band is named. Each figure names the run that made it and whether it comes from the extracted layout, the schematic or the Tcl model. In every transistor run the five cores and the drivers are simulated from their Magic extraction (wire capacitance). Lines and inductors are lumped models with a Q of 15 at 12 GHz and lie outside the drawn cores.
 
 Block diagram
 -------------
@@ -67,7 +67,7 @@ Pins
 
 The state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase11, and the nominal relative phase of state s is a delay of 11.25 s degrees against state 0.
 
-.. list-table:: Default trim codes (spice/default_codes.spice)
+.. list-table:: Default trim codes (spice/default_codes.spice), and the mean step change a code of each core alone on its extraction (``signoff run signoff/cores.toml``)
    :header-rows: 1
 
    * - Bit
@@ -83,11 +83,11 @@ The state number is s = 16 phase180 + 8 phase90 + 4 phase45 + 2 phase22 + phase1
      - 1
      - 1
    * - Step change a code at tt (deg)
-     - 1.74
-     - -1.00
-     - 0.98
-     - 0.80
-     - 1.05
+     - 1.34
+     - -1.01
+     - 0.97
+     - 0.85
+     - 1.06
 
 A higher code adds capacitance. It lengthens the step of every bit except the 90 degree bit, whose trim sits on the resonator and shortens it.
 
@@ -124,7 +124,7 @@ Operating conditions
      - GHz
    * - RF input power, reference state, for 1 dB compression
      -
-     - 11.3
+     - 10.5
      -
      - dBm
 
@@ -161,21 +161,21 @@ The trim bench (benches/trim_bench.tcl) runs this procedure on the transistors a
    * - tt
      - 2
      - 2
-     - 0
+     - 1
      - 1
      - 1
    * - ss_hot
      - 1
      - 1
      - 1
-     - 2
+     - 3
      - 2
    * - ss_cold
      - 1
-     - 2
+     - 1
+     - 0
      - 1
      - 2
-     - 1
    * - ff_cold
      - 2
      - 3
@@ -186,7 +186,7 @@ The trim bench (benches/trim_bench.tcl) runs this procedure on the transistors a
 Performance at 12 GHz
 ---------------------
 
-The minimum and maximum are taken over the four corners of the sign-off run (``signoff run signoff/nisku.toml``, called by ``make test``), and the typical figure is that of tt. A source of "extracted" means the chain on transistors with the 90 and 45 degree cores extracted and the other blocks from their schematics.
+The minimum and maximum are taken over the four corners of the sign-off run (``signoff run signoff/nisku.toml``, called by ``make test``), and the typical figure is that of tt. A source of "extracted" means the chain on transistors with every core and driver extracted.
 
 .. list-table::
    :header-rows: 1
@@ -199,63 +199,63 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - Specification
      - Source
    * - 90 degree step after trim (deg)
-     - 89.39
-     - 89.83
-     - 90.40
+     - 89.50
+     - 89.71
+     - 90.34
      - 85 to 95
      - extracted
    * - 90 degree step from 9 to 15 GHz, default codes, least (deg)
-     - 85.94
-     - 86.17
-     - 87.13
+     - 86.51
+     - 87.04
+     - 87.17
      - at least 80
      - extracted
    * - 90 degree step from 9 to 15 GHz, default codes, greatest (deg)
-     - 92.25
-     - 93.14
-     - 94.63
+     - 94.17
+     - 95.24
+     - 95.24
      - at most 100
      - extracted
    * - rms phase error over 32 states after trim (deg)
-     - 0.39
-     - 0.49
-     - 0.56
+     - 0.38
+     - 0.38
+     - 0.55
      - at most 7
      - extracted
    * - worst state phase error after trim (deg)
-     - 0.83
-     - 0.83
-     - 1.21
+     - 0.78
+     - 0.78
+     - 1.27
      - at most 11.25
      - extracted
    * - worst state phase error at default codes (deg)
      -
-     - 1.34
+     - 0.78
      -
      - at most 11.25
      - extracted
    * - insertion loss, worst state after trim (dB)
-     - 7.37
-     - 8.35
-     - 10.01
+     - 6.81
+     - 7.74
+     - 9.27
      - at most 18
      - extracted
    * - rms amplitude error over 32 states after trim (dB)
-     - 0.46
-     - 0.50
-     - 0.53
+     - 0.43
+     - 0.47
+     - 0.49
      - at most 1.5
      - extracted
    * - input return loss, worst state after trim (dB)
-     - 19.0
+     - 18.5
      - 20.1
-     - 20.9
+     - 20.1
      - at least 10
      - extracted
    * - output return loss, worst state after trim (dB)
-     - 17.1
-     - 20.5
-     - 23.7
+     - 16.9
+     - 22.2
+     - 22.2
      - at least 10
      - extracted
    * - static supply current (uA)
@@ -266,7 +266,7 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - extracted
    * - input P1dB, reference state, stretch (dBm)
      -
-     - 11.26
+     - 10.52
      -
      - at least 0
      - extracted
@@ -277,13 +277,13 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - at most 2
      - model and extracted
    * - rms phase error from 9 to 15 GHz after trim (deg, stretch)
-     - 5.24
-     - 7.57
-     - 8.64
+     - 6.39
+     - 8.90
+     - 9.45
      - at most 10
      - model
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.47 and 0.50 degree. The 90 degree step before trim has a sigma of 0.020 degree over 30 samples. The stretch row for the rms phase error over the band is met at every corner (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level up to the first one past 1 dB compression read once its last two 1 ns windows agree within 0.01 dB. The row runs on the extracted cores. ``make p1db-states`` records it at tt for other states and on the schematic cores.
+Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.38 and 0.41 degree. The 90 degree step before trim has a sigma of 0.027 degree over 30 samples. The stretch row for the rms phase error over the band is met at every corner (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level up to the first one past 1 dB compression read once its last two 1 ns windows agree within 0.01 dB. The row runs on the extracted cores. ``make p1db-states`` records it at tt for other states and on the schematic cores.
 
 .. list-table:: Input P1dB at tt, ``make p1db-states``
    :header-rows: 1
@@ -293,23 +293,23 @@ Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase er
      - Input P1dB (dBm)
    * - 0 (reference)
      - extracted
-     - 11.26
-   * - 18 (largest off-switch swing, 0.321 V peak at 0 dBm, arm switch of the 22.5 degree bit)
+     - 10.52
+   * - 22 (largest off-switch swing, 0.334 V peak at 0 dBm, a finger of the arm switch Q2 of the 22.5 degree bit)
      - extracted
-     - 10.85
+     - 10.35
    * - 31
      - extracted
-     - 11.48
+     - 10.84
    * - 0 (reference)
      - schematic with wire loads
-     - 11.83
+     - 11.84
 
 Over the band
 -------------
 
 ``make sweep`` simulates the whole chain on transistors in all 32 states from 9 to 15 GHz in 50 MHz steps at each corner, at the codes that the trim bench picks at 12 GHz, and runs the model bench at the same corners. It is too long for CI. The tables give the worst of each figure over the band and over the terminal's receive band, 10.7 to 12.75 GHz. The model picks the same codes as the trim bench at every corner and gives the same band figures to the printed digit.
 
-.. list-table:: Worst over 9 to 15 GHz, extracted 90 and 45 degree cores, ``make sweep``
+.. list-table:: Worst over 9 to 15 GHz, extracted cores, ``make sweep``
    :header-rows: 1
 
    * - Corner
@@ -321,39 +321,39 @@ Over the band
      - output return loss (dB)
      - model rms phase error (deg)
    * - tt
-     - 7.57
-     - 11.26
-     - 11.40
-     - 1.37
-     - 9.17
-     - 7.72
-     - 7.57
+     - 8.90
+     - 13.01
+     - 10.84
+     - 1.31
+     - 8.53
+     - 6.77
+     - 8.90
    * - ss_hot
-     - 8.17
-     - 12.33
-     - 13.59
-     - 1.56
-     - 10.36
-     - 7.90
-     - 8.17
+     - 9.30
+     - 13.73
+     - 12.96
+     - 1.50
+     - 10.54
+     - 7.16
+     - 9.30
    * - ss_cold
-     - 8.64
-     - 13.93
-     - 12.22
-     - 1.44
-     - 10.11
-     - 7.68
-     - 8.64
+     - 9.45
+     - 14.02
+     - 11.60
+     - 1.39
+     - 9.10
+     - 7.06
+     - 9.45
    * - ff_cold
-     - 5.24
-     - 8.21
-     - 10.31
-     - 1.27
-     - 8.43
-     - 7.77
-     - 5.24
+     - 6.39
+     - 9.47
+     - 9.73
+     - 1.20
+     - 7.88
+     - 6.89
+     - 6.39
 
-.. list-table:: Worst over 10.7 to 12.75 GHz, extracted 90 and 45 degree cores, ``make sweep``
+.. list-table:: Worst over 10.7 to 12.75 GHz, extracted cores, ``make sweep``
    :header-rows: 1
 
    * - Corner
@@ -364,35 +364,35 @@ Over the band
      - input return loss (dB)
      - output return loss (dB)
    * - tt
-     - 1.01
-     - 1.85
-     - 9.31
-     - 0.77
-     - 14.13
-     - 12.72
+     - 0.74
+     - 1.52
+     - 8.61
+     - 0.73
+     - 14.25
+     - 13.87
    * - ss_hot
-     - 1.08
-     - 2.15
-     - 11.03
-     - 0.83
-     - 14.94
-     - 15.70
-   * - ss_cold
-     - 1.10
-     - 2.01
-     - 9.89
+     - 1.35
+     - 2.61
+     - 10.21
      - 0.78
-     - 14.93
-     - 14.16
+     - 14.47
+     - 14.83
+   * - ss_cold
+     - 1.06
+     - 2.51
+     - 9.11
+     - 0.75
+     - 14.41
+     - 14.29
    * - ff_cold
-     - 1.12
-     - 2.35
-     - 8.35
-     - 0.72
-     - 12.41
-     - 11.68
+     - 0.90
+     - 1.82
+     - 7.72
+     - 0.69
+     - 12.77
+     - 12.03
 
-The phase error is least near 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz, and the stretch goal of 10 degrees rms over the band is met at every corner. Most of the band error is the 180 degree bit's, whose step errs 8.3, 8.8, 9.2 and 4.7 degrees at 15 GHz in the chain after trim at tt, ss_hot, ss_cold and ff_cold (model bench), followed by the 90 degree bit (3.1 to 3.5 degrees). Over the receive band the rms error stays within 1.12 degrees and every state within 2.35 degrees.
+The phase error is least near 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz, and the stretch goal of 10 degrees rms over the band is met at every corner. Most of the band error is the 180 degree bit's, whose step errs 9.1, 9.6, 10.0 and 6.1 degrees at 15 GHz in the chain after trim at tt, ss_hot, ss_cold and ff_cold (model bench), followed by the 90 degree bit (4.3 to 5.4 degrees). Over the receive band the rms error stays within 1.35 degrees and every state within 2.61 degrees.
 
 .. list-table:: Largest step error of each bit from 9 to 15 GHz in the chain after trim (deg), model bench in ``signoff run``
    :header-rows: 1
@@ -404,31 +404,31 @@ The phase error is least near 12 GHz, where the trim acts, and grows toward both
      - 22.5
      - 11.25
    * - tt
-     - 8.32
-     - 3.09
-     - -1.57
-     - 1.98
-     - 1.61
+     - 9.13
+     - 5.24
+     - 1.96
+     - 2.15
+     - 1.36
    * - ss_hot
-     - 8.82
-     - 3.06
-     - -2.70
-     - 2.21
-     - -0.93
+     - 9.64
+     - 5.13
+     - -2.81
+     - 3.17
+     - -1.37
    * - ss_cold
-     - 9.18
-     - -3.45
-     - 1.76
-     - 2.66
-     - 1.02
+     - 9.99
+     - 5.42
+     - -2.39
+     - 2.05
+     - 1.37
    * - ff_cold
-     - 4.71
-     - -3.22
-     - 1.07
-     - 2.17
-     - 2.26
+     - 6.09
+     - 4.25
+     - 1.46
+     - 2.32
+     - 2.03
 
-The specification holds return loss and amplitude error at 12 GHz. Over the band the return loss falls below 10 dB toward both edges, down to 7.7 dB at the output at 15 GHz, because the reference state of the 90 degree bit is a shunt susceptance whose lead keeps its step flat. The rms amplitude error reaches 1.56 dB at 9 GHz at ss_hot. Over the receive band the return loss stays at 11.7 dB or more and the rms amplitude error within 0.83 dB. A system that uses the band edges must allow for both.
+The specification holds return loss and amplitude error at 12 GHz. Over the band the return loss falls below 10 dB toward both edges, down to 6.8 dB at the output at tt, because the reference state of the 90 degree bit is a shunt susceptance whose lead keeps its step flat. The rms amplitude error reaches 1.50 dB at ss_hot. Over the receive band the return loss stays at 12.0 dB or more and the rms amplitude error within 0.78 dB. A system that uses the band edges must allow for both.
 
 Model
 -----
@@ -447,24 +447,24 @@ At small signal each bit is a linear two-port, and the bits meet only at their R
      - In-phase return-loss bound, input and output (dB)
    * - tt
      - 0.0000
-     - 7.57
-     - 8.16
-     - 16.3, 18.4
+     - 8.90
+     - 8.90
+     - 16.8, 18.7
    * - ss_hot
      - 0.0000
-     - 8.17
-     - 8.84
-     - 15.6, 17.3
+     - 9.30
+     - 8.89
+     - 16.4, 17.1
    * - ss_cold
      - 0.0000
-     - 8.64
-     - 10.02
-     - 16.4, 17.2
+     - 9.45
+     - 10.32
+     - 16.6, 16.6
    * - ff_cold
      - 0.0000
-     - 5.24
-     - 6.20
-     - 14.7, 16.1
+     - 6.39
+     - 7.35
+     - 15.4, 16.8
 
 The return-loss bound adds every bit's reflection in phase, each seen through the bits ahead of it, at the default codes. It stays above the specification's 10 dB at every corner, and the chain's own return loss lies above it.
 
@@ -482,7 +482,7 @@ A system model can use the tables directly::
 Curves
 ------
 
-``make plots`` draws these from the runs of ``make test`` and ``make sweep``, with one schematic run of the model bench at tt (the generators are scripts/plot_data.tcl and plots/). Every transistor curve has the 90 and 45 degree cores extracted unless it says otherwise.
+``make plots`` draws these from the runs of ``make test`` and ``make sweep``, with one schematic run of the model bench at tt (the generators are scripts/plot_data.tcl and plots/). Every transistor curve has every core extracted unless it says otherwise.
 
 .. figure:: phases.png
 
@@ -507,17 +507,29 @@ Curves
 Layout
 ------
 
-The switch-and-capacitor cores of the 90 and 45 degree bits are drawn in Magic by one short script each (layout/bit90_core.tcl, layout/bit45_core.tcl). Their main and trim capacitors are equal cap_cmim units interleaved in one array (the 45 degree core's 23 units of 2 um in a 4 by 6 array, with its five-unit arm capacitor in a column beside it), and every unit is its own device. ``signoff run signoff/cores.toml`` finds no DRC error (KLayout with the kit's deck, antenna rules not run) and an LVS match (Netgen) on both.
+Every core and the driver are drawn in Magic by one short script each (layout/bit180_core.tcl, layout/bit90_core.tcl, layout/bit45_core.tcl, layout/bit22_core.tcl, layout/bit11_core.tcl, layout/driver.tcl) on the kit's device generators. In each core the main, arm and trim capacitors are equal cap_cmim units of one size in one array, and every unit is its own device. The 180 degree core draws its high-pass and low-pass capacitors from one 7.25 um unit in a 10 by 7 array, mirrored about its centre column, with the five low-pass units on the centre row and the same share of both kinds on the array's edge, so that a gradient or an edge bias moves both paths alike. Its three trim units keep 4 um, because a 7.25 um unit would step about 5.7 degrees a code, and sit in places of the same grid. The 45 degree core's arm capacitor is five 4 um units in a column beside its array. ``signoff run signoff/cores.toml`` finds no DRC error (KLayout with the kit's deck, antenna rules not run) and an LVS match (Netgen) on all six cells.
 
 .. list-table::
    :header-rows: 1
 
-   * - Core
+   * - Cell
      - Area (um2)
+   * - bit180_core
+     - 10041
    * - bit90_core
      - 1434.2
    * - bit45_core
-     - 1845.0
+     - 1845
+   * - bit22_core
+     - 1271.6
+   * - bit11_core
+     - 846.97
+   * - driver
+     - 37.2
+
+.. figure:: bit180_core.png
+
+   180 degree core.
 
 .. figure:: bit90_core.png
 
@@ -527,9 +539,21 @@ The switch-and-capacitor cores of the 90 and 45 degree bits are drawn in Magic b
 
    45 degree core.
 
-The inductors and lines of every bit, and the cores of the 180, 22.5 and 11.25 degree bits, are not drawn. Their figures come from the schematic with estimated wire loads, and the lumped inductors and lines are models with a Q of 15.
+.. figure:: bit22_core.png
+
+   22.5 degree core.
+
+.. figure:: bit11_core.png
+
+   11.25 degree core.
+
+.. figure:: driver.png
+
+   Driver of one bit, two inverters.
+
+The inductors and lines of every bit are not drawn. They are lumped models with a Q of 15, and the level of each bit joins them to the extracted core.
 
 Touchstone files
 ----------------
 
-``make touchstone`` writes one two-port Touchstone file a state and corner, build/touchstone/nisku_CORNER_sNN.s2p (NN the state number), from the runs of ``make sweep``. Each file holds 121 frequencies from 9 to 15 GHz in Hz, in RI format on 50 ohm, with the corner's trim codes and the source of the data in its comment lines. The files come from the extracted 90 and 45 degree cores and are not committed.
+``make touchstone`` writes one two-port Touchstone file a state and corner, build/touchstone/nisku_CORNER_sNN.s2p (NN the state number), from the runs of ``make sweep``. Each file holds 121 frequencies from 9 to 15 GHz in Hz, in RI format on 50 ohm, with the corner's trim codes and the source of the data in its comment lines. The files come from the extracted cores and are not committed.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who got only the specification and the plan and worked concrete cases by hand. A second reading of the plan added two cases against the 90 degree bit. The table keeps each failing case, its severity, the fix or the reason for none, and the run or test that covers it. Severity A blocks a specification row, B costs most of a margin, and C is minor.
 
-Figures named below come from the run named beside them. ``signoff run`` is ``signoff run signoff/nisku.toml`` as ``make test`` calls it, on the present design: the chain order 22.5, 11.25, 90, 180, 45 from rfin, the three-T 180 degree bit, the refitted bridged-T bits, the core switches on the kit's RF model and the 90 and 45 degree cores extracted. Where a row gives figures of an earlier cut, it says so with the words first cut (the first transistor cut, simulated on the schematic with the kit's default MOS model) or names the earlier design.
+Figures named below come from the run named beside them. ``signoff run`` is ``signoff run signoff/nisku.toml`` as ``make test`` calls it, on the present design: the chain order 22.5, 11.25, 90, 180, 45 from rfin, the three-T 180 degree bit, the refitted bridged-T bits, the core switches on the kit's RF model, and every core and the driver drawn and extracted. Where a row gives figures of an earlier cut, it says so with the words first cut (the first transistor cut, simulated on the schematic with the kit's default MOS model) or names the earlier design.
 
 Review of the plan
 ------------------
@@ -275,8 +275,8 @@ A reviewer who got only the specification, the plan and a description of these c
    * - C6
      - Two-finger devices in the schematic give more loss than the extraction of the same switch, so the schematic is pessimistic on loss.
      - C
-     - None. The chain rows run on the extracted 90 and 45 degree cores, and the other bits keep the pessimistic schematic.
-     - ``signoff run`` judges every chain row on the extracted 90 and 45 degree cores. In the ``bits`` bench at tt the 90 degree reference state loses 2.14 dB on the extraction against 2.54 dB on the schematic with wire loads.
+     - None. The chain rows run on the extracted cores, every core being drawn.
+     - ``signoff run`` judges every chain row on the extracted cores. In the ``bits`` bench at tt the 90 degree reference state loses 2.14 dB on the extraction against 2.54 dB on the schematic with wire loads (a run with only the 90 and 45 degree cores drawn), and with every core drawn the chain's worst-state loss at tt fell from 8.35 to 7.74 dB.
    * - C7
      - The stub described as 57.9 degrees and 256 fF did not solve the broadband condition at 32.5 ohm.
      - C
@@ -286,7 +286,7 @@ A reviewer who got only the specification, the plan and a description of these c
 Crossings
 ---------
 
-``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings of process, passives, supply and temperature that the specification's ranges allow, with the 90 and 45 degree cores extracted, the core switches on the RF model, and the refitted bits in the chosen order. Every row holds at each of them. The smallest margin is the 90 degree band at ff with wcs passives, 1.32 V and -40 C, 3.31 degrees above 80.
+``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings of process, passives, supply and temperature that the specification's ranges allow, with every core and driver extracted, the core switches on the RF model, and the refitted bits in the chosen order. Every row holds at each of them. The smallest margin is the 90 degree band at ff with wcs passives, 1.32 V and -40 C, 4.51 degrees above 80.
 
 .. list-table::
    :header-rows: 1
@@ -299,47 +299,47 @@ Crossings
      - Insertion loss
      - Return loss in, out
    * - ff, bcs, 1.08 V, 85 C
-     - 89.89
-     - 88.02 to 95.64
-     - 0.65
-     - 0.35
-     - 9.49
-     - 20.0, 21.6
+     - 89.70
+     - 87.82 to 93.77
+     - 0.51
+     - 0.24
+     - 8.95
+     - 19.5, 20.4
    * - ss, bcs, 1.08 V, 85 C
-     - 90.29
-     - 88.12 to 95.35
-     - 0.88
-     - 0.39
-     - 10.25
-     - 18.5, 21.5
+     - 89.98
+     - 87.84 to 94.63
+     - 0.65
+     - 0.31
+     - 9.55
+     - 18.8, 20.9
    * - ss, bcs, 1.08 V, -40 C
-     - 89.52
-     - 88.36 to 94.98
-     - 0.89
-     - 0.41
-     - 9.02
-     - 20.6, 22.8
+     - 89.34
+     - 88.22 to 94.92
+     - 0.72
+     - 0.36
+     - 8.42
+     - 19.9, 21.8
    * - ff, wcs, 1.32 V, -40 C
-     - 89.39
-     - 83.31 to 92.90
-     - 1.05
-     - 0.46
-     - 7.23
-     - 21.4, 18.6
+     - 89.42
+     - 84.51 to 94.94
+     - 1.14
+     - 0.49
+     - 6.70
+     - 19.6, 18.2
    * - ff, wcs, 1.08 V, 85 C
-     - 89.85
-     - 87.01 to 91.91
-     - 0.78
-     - 0.42
-     - 9.24
-     - 19.3, 22.3
+     - 89.56
+     - 86.77 to 92.92
+     - 1.11
+     - 0.51
+     - 8.66
+     - 18.7, 23.1
 
 Angles are in degrees and losses in dB.
 
 Planted circuit faults
 ----------------------
 
-Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.toml``. Each is a patch in tests/cases that signoff applies to a copy, and each must fail the row function_typical (worst state error of the chain at default codes, tt, at most 11.25 degrees). The figures below come from ``signoff sim signoff/nisku.toml model chain --corner tt`` on a copy with the patch applied, against the same benches without it (``signoff sim`` of trim, model, bit90, chain and idd at the four corners), both in the chosen order with the refitted bits. The model figures move with the fault, while the agreement stays at 0.0000 degree, because the model's tables are taken from the same faulty bit.
+Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.toml``. Each is a patch in tests/cases that signoff applies to a copy, and each must fail the row function_typical (worst state error of the chain at default codes, tt, at most 11.25 degrees). Since every core is drawn, a slip in a core's schematic alone no longer reaches the chain, which simulates the extraction, so the slip in the 180 degree core is made in its schematic and its layout alike (signoff rebuilds the layout of the copy), and the slip in the 22.5 degree bit sits in its level, which no layout replaces. The figures below come from ``signoff sim signoff/nisku.toml model chain --corner tt`` on a copy with the patch applied and its layout built, against ``signoff run`` without it. The model figures move with the fault, while the agreement stays at 0.0000 degree, because the model's tables are taken from the same faulty bit.
 
 .. list-table::
    :header-rows: 1
@@ -349,13 +349,17 @@ Two slips in circuit files are planted as faults of ``signoff run signoff/nisku.
      - Chain at tt, without and with the fault
      - Model at tt, without and with the fault
    * - fault_circuit_model
-     - The ten main capacitor units of the 22.5 degree core are drawn at 4 um, the unit size of the 45 degree core's arm capacitor, in place of 2 um (about 240 fF for 63 fF).
-     - Worst state error 1.34 and 18.64 degrees, the 22.5 degree step 22.37 and 39.90 degrees, input return loss 20.2 and 10.9 dB.
-     - rms phase error over the band after the model's trim 7.57 and 16.39 degrees, rms phase error at 12 GHz at default codes 0.77 and 12.72 degrees, in-phase input return-loss bound 16.3 and 8.7 dB. The model's trim moves every bridged-T bit to code 0 and cannot absorb a 17 degree error.
+     - The T section inductors of the 22.5 degree level keep the 266.3 pH of the 45 degree level that it was copied from, in place of 139.5 pH.
+     - Worst state error 0.78 and 13.13 degrees, the 22.5 degree step 22.40 and 34.28 degrees.
+     - rms phase error over the band after the model's trim 8.90 and 14.78 degrees, rms phase error at 12 GHz at default codes 0.38 and 8.76 degrees, in-phase input return-loss bound 16.8 and 10.2 dB.
    * - fault_circuit
-     - The gate resistor of the 180 degree core's input high-pass switches is tied to c instead of cb, so those switches close with the low-pass path.
-     - Worst state error 1.34 and 64.16 degrees, the 180 degree step 180.71 and 241.98 degrees, input return loss 20.2 and 5.9 dB, insertion loss 8.4 and 27.1 dB.
-     - rms phase error over the band after the model's trim 7.57 and 87.90 degrees, in-phase input return-loss bound 16.3 and 4.6 dB.
+     - The gate resistor of the 180 degree core's input high-pass switches is tied to c instead of cb, in the schematic and in the layout, so those switches close with the low-pass path and LVS still matches.
+     - Worst state error 0.78 and 50.15 degrees, the 180 degree step 179.86 and 225.89 degrees.
+     - rms phase error over the band after the model's trim 8.90 and 82.61 degrees, in-phase input return-loss bound 16.8 and 4.4 dB.
+
+One slip was tried for fault_circuit_model and is not caught, so it stays in tests/cases (bit22_arm_inductor_of_bit45.patch) as a listed miss that no [[fault]] entry runs: the shunt arm inductor of the 22.5 degree level left at the 45 degree level's 0.617 nH in place of 1.3 nH. It takes the 22.5 degree step to 31.17 degrees and the worst state error at default codes to 9.48 degrees, inside the 11.25 degree limit, and the model's band rms to 9.34 degrees, inside the stretch limit of 10 (same run at tt). The trim rows were not run on it.
+
+The two slips of the earlier faults, made in a core's schematic alone, are now faults of ``signoff run signoff/cores.toml``, where LVS must refuse them against the drawn core: the 22.5 degree core's ten main units at 4 um in place of 2 um, and the 180 degree core's xr3 tied to c.
 
 Chain order
 -----------
@@ -534,3 +538,23 @@ The bits were refitted for 9 to 15 GHz in the chosen order. Each was first fitte
      - A
      - The order keeps the 90 degree step at least 3 degrees inside 80 to 100 at every corner at the default codes.
      - bit90 rows in ``signoff run``; ``make band-schematic``; ``make crossings``.
+
+Drawn cores
+-----------
+
+When the 180, 22.5 and 11.25 degree cores and the driver were drawn, each bit was refitted on its extracted core alone between 50 ohm ports at the four corners, and its level's wire loads were taken from the extraction, so that the schematic with those loads tracks the extraction (doc/failures.rst, Drawn cores). The table gives the changes against the values of Band redesign above, which are those before the drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - 180 degree bit: C2 and C3 of 10 units each in place of 11; low-pass inductors 0.341, 0.273, 0.273, 0.341 nH; shunt arms 0.733, 4.65 and 0.733 nH; 68 units in a 10 by 7 array with the two lower corners empty (10041 um2); trim 1.23 to 1.45 degrees a code; default code 2
+     - The extraction put 27 to 29 fF on hm1 and hm3 (44.6 fF estimated), 24 fF from ha and hb to hm2 and about 60 fF more on the low-pass nodes, so the four codes no longer straddled 180 degrees and the delayed state's match fell with the code. The loss at ss_hot fell from 3.37 to 2.94 dB (reference) on the extraction.
+   * - 22.5 degree bit: arm capacitor of 10 units in place of 13, L1 139.5 pH, L2 1.3 nH, port sections of 95 pH; 23 units in a 6 by 4 array (1271.6 um2)
+     - The extraction put 22.6 fF of wiring on m against the estimated 12.5 fF, which took the arm's resonance below 12 GHz and the step 1.5 degrees low.
+   * - 11.25 degree bit: arm capacitor of 2 units in place of 3, L1 81.5 pH, L2 2.7 nH; 8 units in a 3 by 3 array (846.97 um2)
+     - The gate wiring of Q1 adds shunt capacitance at the ports in the reference state alone, and one arm unit less offsets it, which keeps the step flat.
+   * - Driver: nmos of 1 um and pmos of 2 um in place of 0.5 and 1 um (37.2 um2)
+     - The generator's gate and drain vias of a 0.5 um device break the metal2 space. The settling row of signoff/cores.toml reads at most 0.32 mV from the rails at the end of each 20 ns hold (extracted driver and 180 degree core, ss_cold).

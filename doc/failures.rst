@@ -145,6 +145,48 @@ Bypass-side arm switches moved by the redraw
 TopVia2 on a 2 um capacitor unit
    LVS counted five cmim in the layout against four in the schematic, with the top plates of the three trim units unconnected, and the cores bench then failed its operating point at every corner. The TopVia2 area was drawn as large as the 1.64 um TopMetal1 plate of a 2 um unit, which holds no cut. It is now 1.9 um square, inside the 2 um MIM, as on the old 2.7 um units, and DRC and LVS pass.
 
+Step of the first drawn 180 degree core
+   With the level of the schematic fit (0.366 and 0.271 nH in the low-pass ladder, 0.703 and 4.54 nH in the shunt arms), the cores bench gave 180.97 to 184.77 degrees over the four codes at tt and 182.11 to 185.89 degrees at ss_cold on the extracted core, so no corner's codes straddled 180 degrees, and the band error at code 0 was 7.77 degrees at tt. The extraction puts 27 to 29 fF from hm1 and hm3 to vss against the estimated 44.6 fF, 24 fF from ha and hb to hm2 along side-by-side tracks, 12.5 fF from ha to lm1 and 14.5 fF across each series switch. The level was refitted on the extracted core at the four corners.
+
+Delayed-state match falling with the trim code
+   On the first drawn 180 degree core the delayed state returned 27.7 dB at code 0 and 21.0 dB at code 3 at tt, and once the step was re-centred with the inductors alone it returned 19.7 dB at code 3 at ss_cold. The wiring adds about 60 fF to lm1, lm2 and lm3, about two codes, so the match peaked below code 0. Inductor refits alone traded the band error at the slow corners against the match and against the straddle at ff_cold, where the best left code 3 at 179.99 degrees. C2 and C3 now have 10 units in place of 11, which raises the step by 1.3 degrees and lifts the return loss, with the inductors at 0.341 and 0.273 nH in the low-pass ladder and 0.733 and 4.65 nH in the shunt arms.
+
+Trim weight diluted by the plate track
+   With the second weight 2 unit of the 180 degree core on the centre row, the extracted trim steps were 1.43, 0.92 and 1.32 degrees at tt, so weight 2 acted as 1.64 times weight 1, and the schematic with wire loads ran 0.56 degree above the extraction at code 3 at tt and 0.70 degree at ss_hot. The 38 um TopMetal2 track of plate1, run over two hm3 units, put 6.6 fF to vss, 2.9 fF to hm3 and 1.5 fF to hm2 on the plate, which stays in series with the units while the switch is off. The unit now sits in row 5 beside its partner. The steps are 1.45, 1.23 and 1.32 degrees (a weight ratio of 1.84), and the schematic tracks the extraction within 0.49 degree.
+
+Metal1 joins at the rings of the 4 um trim switches
+   KLayout reported M1.a (width at least 0.16 um) at four places in the first drawing of the 22.5 degree core, where the DC returns xrt0 and xrt1 and the tie to the bottom rail met the rings of xs0 and xs1. The joins were placed from the 5 um trim switches of the 45 degree core, whose rings reach 0.5 um further down, so they overlapped the 0.16 um metal1 ring by only 0.04 um. The joins now cover the ring's corner to its inner edge.
+
+Step of the first drawn 22.5 degree core
+   The first drawing had 13 arm units, an L1 of 134.6 pH and an L2 of 1.199 nH. It met its row, but the extracted core stepped 20.01 to 22.52 degrees over the four codes at tt and 18.96 to 21.39 degrees at ss_hot, about 1.5 degrees below the schematic with its estimated loads, so at ss_hot and ss_cold no code reached 22.5 degrees and the band error at the nearest code reached -1.57 degrees at 13.5 GHz at ss_hot. The extraction puts 22.6 fF from m to vss against the estimated 12.5 fF, which takes the arm's resonance below 12 GHz. The arm capacitor is now ten units in 23 of the 24 places of a 6 by 4 array (1271.6 in place of 1413.5 um2), L2 is 1.3 nH, L1 is 139.5 pH and the port sections 95 pH. The four codes now straddle 22.5 degrees at every corner, and the band error at the nearest code is at most 0.58 degree.
+
+Wire loads of the drawn 22.5 degree core
+   With the extraction's own loads in the level (20.8 fF on m, 18.8 fF between in and out, 8.4 fF between t and m, 4.35 fF on t, 2.65 and 2.53 fF on in and out), the schematic stepped 0.40 to 0.47 degree above the extraction at code 0 and 0.15 to 0.30 degree above it at code 3. The extraction also puts 2.1 fF between m and the gate wires of Q2 and Q3, which sit near vss at 12 GHz. The level now carries 22.9 fF on m, and the schematic tracks the extraction within 0.26 degree at every code and corner.
+
+Metal1 notch at the bypass ring of the 11.25 degree core
+   KLayout reported M1.b in the first drawing of the 11.25 degree core, where the vss rail up the right edge ran 0.09 um past the metal1 of Q1's ring and 0.095 um from the metal1 bar of the lower gate contact. The rail now ends inside the ring.
+
+Gate wire at a resistor pad
+   KLayout reported M2.b where the 0.3 um gate wire of xs0 in the 11.25 degree core met the 0.4 um terminal pad of xrgt0 and left a notch. The last segment of the wire is now as wide as the pad.
+
+Step of the first drawn 11.25 degree core
+   With three arm units, an L1 of 78.5 pH and an L2 of 2.501 nH, the extracted core stepped 10.44 and 11.46 degrees at codes 1 and 2 at tt, against 11.20 and 12.20 on the schematic with its estimated loads. The step fell by 0.6 degree from 9 to 13.5 GHz, and at ss_hot only code 3 (11.32 degrees) reached 11.25. The gate wiring of Q1 has 7.3 fF to vss and 2.5 fF to each of in and out, which in the reference state alone turns the gate capacitance of the on switch into shunt capacitance at the ports, and with those couplings taken out of the extracted netlist the reference phase rose by 1.1 degrees. Node m also held 12.9 fF of wiring against the 7.5 fF estimate. An L2 of 2.2 nH raised the step but tilted it (+0.96 degree at 9 GHz, -0.09 at 15 GHz, code 1, tt), because the arm's susceptance grows toward low frequency while the added capacitance grows with frequency. The arm capacitor is now two units, which takes capacitance out of the reference state only, with L1 at 81.5 pH and L2 at 2.7 nH. Code 1 now steps 11.14 degrees at tt, and the worst band error at the nearest code is 0.65 degree (ff_cold, 15 GHz), against 0.81 degree for the schematic bit before the drawing.
+
+Wire loads of the 11.25 degree core
+   With the extraction's loads at the level's nodes alone (13.1 fF on m), the schematic stepped 0.13 to 0.31 degree above the extraction, most at code 0, because the gate of Q3 and the trim plates couple m to vss inside the core. The level now puts 15 fF on m, and the schematic tracks the extraction within 0.11 degree at every code and corner.
+
+Gate vias of the 0.5 um driver nmos
+   With the generator's own vias, the gate pad of a one-finger 0.5 um nmos puts its metal2 0.12 um from the drain's (M2.b needs 0.21 um), as read from the shapes of a trial cell before any DRC run. The driver's nmos are now 1 um and its pmos 2 um, the narrowest pair whose gate and drain vias keep that space, which leaves the switching threshold where it was.
+
+Via2 cuts of the driver
+   LVS found 10 nets in the first driver layout against 5 in the schematic, with the drains of both inverters left off their wires. The via2 and via3 squares were drawn 0.19 um wide, and magic writes a cut only where the contact is at least 0.2 um, since it keeps 5 nm of metal around each cut. They are now 0.2 um.
+
+Transient step of the driver bench
+   The driver bench stopped at 0.2 ps with a timestep too small at node in (tt, 180 degree core on its schematic) when it asked for a 20 ps step. With a 0.1 ns step and gear, as in the idd bench, the 41 ns transient takes about 3 s of CPU.
+
+Hold of the driver bench
+   Read up to the next crossing of phase, both outputs failed to settle, because the inverters start to move as soon as the input ramp leaves its rail, 50 ps before the crossing. Each hold now ends 0.5 ns before the next crossing.
+
 Model and sweeps
 ----------------
 
@@ -180,7 +222,7 @@ Floating nodes in a level
 Open budgets
 ------------
 
-These per-bit budgets and aims are missed by the present design. The specification's rows for the chain are met, as the README shows. The 12 GHz figures come from ``signoff sim signoff/nisku.toml bits`` at the default codes at the four corners, with the 90 and 45 degree cores extracted and the other bits on their schematics. The band errors come from the model bench of the same run configuration (``signoff sim`` of trim, model, bit90, chain and idd at the four corners), each bit's largest step error from 9 to 15 GHz in the chain after trim with the other bits in the reference state.
+These per-bit budgets and aims are missed by the present design. The specification's rows for the chain are met, as the README shows. The 12 GHz figures come from ``signoff sim signoff/nisku.toml bits`` at the default codes at the four corners, with every core and driver extracted. The band errors come from the model bench of ``signoff run signoff/nisku.toml``, each bit's largest step error from 9 to 15 GHz in the chain after trim with the other bits in the reference state.
 
 .. list-table::
    :header-rows: 1
@@ -189,11 +231,11 @@ These per-bit budgets and aims are missed by the present design. The specificati
      - Budget or aim
      - Figure
    * - 180
-     - loss 2.6 dB at tt, 3.3 dB at worst
-     - 2.69 and 2.80 dB (reference, delayed) at tt, 3.37 and 3.58 dB at ss_hot
+     - loss 3.3 dB at worst
+     - 3.33 dB in the delayed state at ss_hot (2.34 and 2.60 dB at tt, within its 2.6 dB)
    * - 180
      - step error within 8 degrees over the band after trim
-     - 8.32 (tt), 8.82 (ss_hot), 9.18 (ss_cold) and 4.71 degrees (ff_cold), each at 15 GHz; the bit alone errs at most 7.53 degrees
+     - 9.13 (tt), 9.64 (ss_hot) and 9.99 degrees (ss_cold) at 15 GHz, 6.09 degrees at ff_cold; the bit alone errs at most 7.42 degrees at its nearest code
    * - 90
      - return loss 23 dB
      - 21.1 dB in the reference state at ss_hot
@@ -202,21 +244,18 @@ These per-bit budgets and aims are missed by the present design. The specificati
      - 0.60 dB at tt, 0.71 dB at ss_hot
    * - 45
      - step error within 2 degrees over the band after trim
-     - 2.70 degrees at 9 GHz at ss_hot (1.07 to 1.76 degrees at the other corners)
+     - 2.81 degrees at 9 GHz at ss_hot and 2.39 degrees at 9.15 GHz at ss_cold (1.96 and 1.46 degrees at tt and ff_cold)
    * - 22.5
-     - loss 1.1 dB at tt, difference 0.3 dB
-     - 1.20 dB, 0.51 dB at tt
+     - loss difference 0.3 dB
+     - 0.45 dB at tt (loss 0.95 dB, within its 1.1 dB)
    * - 22.5
      - step error within 1.2 degrees over the band after trim
-     - 1.98 (tt), 2.21 (ss_hot), 2.66 (ss_cold) and 2.17 degrees (ff_cold), each at 15 GHz
+     - 2.15 (tt), 3.17 (ss_hot), 2.05 (ss_cold) and 2.32 degrees (ff_cold), each at 15 GHz
    * - 11.25
-     - loss 0.9 dB at tt, difference 0.2 dB
-     - 1.02 dB, 0.50 dB at tt
+     - loss difference 0.2 dB
+     - 0.44 dB at tt (loss 0.83 dB, within its 0.9 dB)
    * - 11.25
      - step error within 1.1 degrees over the band after trim
-     - 1.61 (tt) and 2.26 degrees (ff_cold) at 15 GHz
-   * - chain
-     - loss 8.2 dB at tt
-     - 8.34 dB, worst state after trim
+     - 1.36 (tt), 1.37 (ss_hot, at 13.4 GHz), 1.37 (ss_cold) and 2.03 degrees (ff_cold), at 15 GHz unless named
 
-In each bridged-T bit the reference state loses more than the delayed state, because the bypass current flows through Q1's on-resistance while the delayed T has only inductor and capacitor losses and Q3 in the arm. In the RF model each side of an on switch also carries junction conductance, so a wider Q1 does not help. The 180 degree bit loses two series on-resistances and the loss of its ladders at a Q of 15. The band aims of the bits were met by each bit alone between 50 ohm ports, and the chain adds loading between the bits, mostly at 15 GHz. The stretch row for the chain's band rms is met at every corner all the same.
+The chain's loss budget of 8.2 dB at tt is met since every core is drawn (7.74 dB, worst state after trim). In each bridged-T bit the reference state loses more than the delayed state, because the bypass current flows through Q1's on-resistance while the delayed T has only inductor and capacitor losses and Q3 in the arm. In the RF model each side of an on switch also carries junction conductance, so a wider Q1 does not help. The 180 degree bit loses two series on-resistances and the loss of its ladders at a Q of 15. The band aims of the bits were met by each bit alone between 50 ohm ports, and the chain adds loading between the bits, mostly at 15 GHz. With every core drawn the 180 degree bit's band error in the chain rose by 0.8 to 1.4 degrees at every corner and the 22.5 degree bit's by 1.0 degree at ss_hot, against the chain with only the 90 and 45 degree cores drawn, although each bit alone on its extraction errs less than its schematic did, and the stretch row for the chain's band rms keeps 0.55 degree to its limit at ss_cold.
