@@ -76,7 +76,7 @@ Review of the plan
      - The CI estimate left out the reruns of planted faults.
      - C
      - None needed in the circuit. Every fault is aimed at the shortest row that catches it.
-     - ``make test``: the two circuit faults rerun function_typical at tt in 38 s, and the layout fault of the cores in 5 s. The whole ``make test``, with the model bench at every corner, took 15 minutes on 8 cores while other jobs used 3 of them.
+     - ``bash .ci/run`` on a clean clone with every core drawn: the two circuit faults rerun function_typical at tt in 83 s, and the three LVS faults of the cores take a few seconds each. The whole run took 31 minutes 47 seconds on 8 cores with no other job (18 minutes with only the 90 and 45 degree cores drawn), of which 25.6 minutes are the spec check of signoff/nisku.toml on the extracted chain and about 4 minutes the cores bench, whose ten-port .sp of the five extracted bits takes about 30 s a code and state.
 
 Second reading of the plan
 --------------------------
