@@ -20,14 +20,6 @@ proc row_y {row} {
     expr {($row - 3) * $::pitch}
 }
 
-# the dc returns are 10 um long, which the shared resistor procedure does not draw
-proc return_resistor {name x y} {
-    place $name rhigh $x $y w 0.5 l 10 bar 0 guard 0
-    foreach end {-5.28 5.28} {
-        rect metal2 [expr {$x - 0.2}] [expr {$y + $end - 0.2}] [expr {$x + 0.2}] [expr {$y + $end + 0.2}]
-    }
-}
-
 proc tm2_drop {x y} {
     rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
 }
@@ -258,7 +250,7 @@ foreach {name x} {xr1 -36.0 xr3 -24.84 xr4 24.84 xr2 36.0 xr5 -4.06 xr7 4.57} {
 
 # dc returns
 foreach {name x} {xr9 -30.42 xr12 -19.26 xr13 19.26 xr10 30.42 xr11 -8.8 xr6 -1.2 xr8 1.2} {
-    return_resistor $name $x $return_row
+    resistor $name $x $return_row 10
     rect via2 [expr {$x - 0.15}] 45.57 [expr {$x + 0.15}] 45.87
     wire metal1 $x 56.28 $x 57.4
 }

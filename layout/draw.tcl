@@ -27,9 +27,10 @@ proc transistor {name x y w nf} {
 
 # no guard ring on the resistors, because magic merges the ring's pSD with the resistor's,
 # which then cannot equal its nSD as rule Rhi.b requires
-proc resistor {name x y} {
-    place $name rhigh $x $y w 0.5 l 5 bar 0 guard 0
-    foreach end {-2.78 2.78} {
+proc resistor {name x y {length 5}} {
+    place $name rhigh $x $y w 0.5 l $length bar 0 guard 0
+    set reach [expr {$length / 2.0 + 0.28}]
+    foreach end [list -$reach $reach] {
         rect metal2 [expr {$x - 0.2}] [expr {$y + $end - 0.2}] [expr {$x + 0.2}] [expr {$y + $end + 0.2}]
     }
 }
