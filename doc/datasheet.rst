@@ -128,7 +128,7 @@ Operating conditions
      -
      - dBm
 
-The corners of the sign-off runs are tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), both on the slow (wcs) passives, and ff_cold (1.32 V, -40 C) on the fast (bcs) passives. The crossings of process, passives, supply and temperature outside these four were run once with ``make crossings``, and every row holds there (doc/design_review.rst, Crossings).
+The corners of the sign-off runs are tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), both on the slow (wcs) passives, and ff_cold (1.32 V, -40 C) on the fast (bcs) passives. ``make crossings`` ran the trim and bit90 benches once at five crossings of process, passives, supply and temperature outside these four: ff, bcs, 1.08 V, 85 C; ss, bcs, 1.08 V, 85 C and -40 C; ff, wcs, 1.32 V, -40 C; ff, wcs, 1.08 V, 85 C. Every row that these benches measure holds there (doc/design_review.rst, Crossings). The band stretch row is not run at the crossings, and is missed with slow transistors at 1.32 V.
 
 Trim
 ----
@@ -283,7 +283,7 @@ The minimum and maximum are taken over the four corners of the sign-off run (``s
      - at most 10
      - model
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.38 and 0.41 degree. The 90 degree step before trim has a sigma of 0.027 degree over 30 samples. The stretch row for the rms phase error over the band is met at every corner (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level up to the first one past 1 dB compression read once its last two 1 ns windows agree within 0.01 dB. The row runs on the extracted cores. ``make p1db-states`` records it at tt for other states and on the schematic cores.
+Under mismatch at tt (10 fixed-seed samples of the trim bench), the rms phase error after trim lies between 0.38 and 0.41 degree. The 90 degree step before trim has a sigma of 0.027 degree over 30 samples. The stretch row for the rms phase error over the band is met at the four corners of the sign-off run, and is missed with slow transistors at 1.32 V (see Over the band). The input P1dB comes from a transient power sweep in the reference state at tt, each level up to the first one past 1 dB compression read once its last two 1 ns windows agree within 0.01 dB. The row runs on the extracted cores. ``make p1db-states`` records it at tt for other states and on the schematic cores.
 
 .. list-table:: Input P1dB at tt, ``make p1db-states``
    :header-rows: 1
@@ -392,7 +392,7 @@ Over the band
      - 12.77
      - 12.03
 
-The phase error is least near 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz, and the stretch goal of 10 degrees rms over the band is met at every corner. Most of the band error is the 180 degree bit's, whose step errs 9.1, 9.6, 10.0 and 6.1 degrees at 15 GHz in the chain after trim at tt, ss_hot, ss_cold and ff_cold (model bench), followed by the 90 degree bit (4.3 to 5.4 degrees). Over the receive band the rms error stays within 1.35 degrees and every state within 2.61 degrees.
+The phase error is least near 12 GHz, where the trim acts, and grows toward both band edges. Every worst rms phase error falls at 15 GHz, and the stretch goal of 10 degrees rms over the band is met at the four corners of the sign-off run, and is missed with slow transistors at 1.32 V. Most of the band error is the 180 degree bit's, whose step errs 9.1, 9.6, 10.0 and 6.1 degrees at 15 GHz in the chain after trim at tt, ss_hot, ss_cold and ff_cold (model bench), followed by the 90 degree bit (4.3 to 5.4 degrees). Over the receive band the rms error stays within 1.35 degrees and every state within 2.61 degrees.
 
 .. list-table:: Largest step error of each bit from 9 to 15 GHz in the chain after trim (deg), model bench in ``signoff run``
    :header-rows: 1

@@ -286,7 +286,7 @@ A reviewer who got only the specification, the plan and a description of these c
 Crossings
 ---------
 
-``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at the crossings of process, passives, supply and temperature that the specification's ranges allow, with every core and driver extracted, the core switches on the RF model, and the refitted bits in the chosen order. Every row holds at each of them. The smallest margin is the 90 degree band at ff with wcs passives, 1.32 V and -40 C, 4.51 degrees above 80.
+``make crossings`` ran the trim bench and the bit90 bench once, outside CI, at five crossings of process, passives, supply and temperature, with every core and driver extracted, the core switches on the RF model, and the refitted bits in the chosen order. Every row that these benches measure holds at each of them. The smallest margin is the 90 degree band at ff with wcs passives, 1.32 V and -40 C, 4.51 degrees above 80.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +526,7 @@ The bits were refitted for 9 to 15 GHz in the chosen order. Each was first fitte
    * - R20
      - The capacitor corner slides the 180 degree bit's error along the band, which the 12 GHz trim cannot see, so the slow corners may stay above 10 degrees.
      - A
-     - The band is budgeted at the corner passives, and the 180 degree bit was fitted at all three cmim scalings. The stretch row is met at every corner.
+     - The band is budgeted at the corner passives, and the 180 degree bit was fitted at all three cmim scalings. The stretch row is met at the four corners of the sign-off run, and is missed with slow transistors at 1.32 V.
      - Model bench in ``signoff run``: rms_phase_band_deg and each bit's band error at every corner (Results below).
    * - R21
      - The band budget left out the loading between bits.

@@ -1,7 +1,7 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require nisku
 
-# corners that the specification's ranges allow beyond the four of the limits
+# five crossings of process, passives, supply and temperature beyond the four corners of the limits
 set crossings {
     ff_hot_lowv ff bcs 1.08 85
     ss_hot_bcs ss bcs 1.08 85

@@ -86,9 +86,9 @@ The specification names the 90 degree band rows on the schematic. `make band-sch
 | 11.25 degree core, schematic with wire loads | | 11.16 | 11.18 | 10.91 | 11.61 |
 | driver, distance from the rails (mV) | at most 10 | 0.06 | 0.10 | 0.32 | 0.04 |
 
-The extracted rows come from `signoff run signoff/cores.toml` and the schematic rows from `make cores-schematic`. The nearest code of the schematic differs from the extraction's in two places (45 degree core at tt, code 0 against 1, and 180 degree core at ff_cold, code 3 against 2). Both outputs of the extracted driver stay within 10 mV of their rails from 4.9 to 7.0 ns after an edge (ff_cold to ss_cold, driver_settle_ns of the same run).
+The extracted rows come from `signoff run signoff/cores.toml` and the schematic rows from `make cores-schematic`. The nearest code of the schematic differs from the extraction's in two places (45 degree core at tt, code 0 against 1, and 180 degree core at ff_cold, code 3 against 2). Loaded by the 180 degree bit's gate networks, both outputs of the extracted driver stay within 10 mV of their rails from 4.9 to 7.0 ns after an edge (ff_cold to ss_cold, driver_settle_ns of the same run). The drivers of the 90 and 45 degree bits settle later under their own gate networks.
 
-The crossings of process, passives, supply and temperature were run once outside CI (`make crossings`), and every row holds at each of them, the least margin being the 90 degree band at ff with wcs passives, 1.32 V and -40 C (84.51 degrees, doc/design_review.rst), with every core extracted.
+`make crossings` ran the trim and bit90 benches once outside CI, with every core extracted, at five crossings of process, passives, supply and temperature: ff, bcs, 1.08 V, 85 C; ss, bcs, 1.08 V, 85 C and -40 C; ff, wcs, 1.32 V, -40 C; ff, wcs, 1.08 V, 85 C. Every row that these benches measure holds at each of them, the least margin being the 90 degree band at ff with wcs passives, 1.32 V and -40 C (84.51 degrees, doc/design_review.rst). The band stretch row is not run at the crossings, and is missed with slow transistors at 1.32 V.
 
 ## Default trim codes
 
@@ -135,7 +135,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make bit90-corners` | the 90 degree band bench at the four corners |
 | `make band-schematic` | the 90 degree band bench at the four corners on the schematic cores with their wire loads, outside CI |
 | `make bridge` | the 90 degree bit's delayed state from 9 to 18 GHz against its off resonator path, at tt and ff_cold |
-| `make crossings` | the trim and bit90 benches once at the crossings of process, passives, supply and temperature, outside CI |
+| `make crossings` | the trim and bit90 benches once at five crossings of process, passives, supply and temperature, outside CI |
 | `make p1db-states` | input P1dB at tt of state 0, state 31 and the state whose off switches see the largest swing, and of state 0 on the schematic cores, in build/p1db_states/, outside CI |
 | `make layout`, `make layout-png` | the GDS of the five cores and the driver in build/gds/ from their scripts in layout/, and their pictures in doc/ |
 | `make cores-schematic` | the cores bench at the four corners on the schematic cores with their levels' wire loads, beside the extraction that `make test` simulates |
