@@ -13,16 +13,17 @@ all: unit
 unit:
 	$(TCLSH) tests/all.tcl
 
-sim:
+# every leaf of signoff/nisku.toml is simulated from its extraction, so the GDS comes first
+sim: layout
 	$(SIGNOFF) sim signoff/nisku.toml chain --corner tt
 	$(TCLSH) scripts/state_table.tcl $(RUNS)/nisku.sim.chain/spec/chain/tt
 
 # each bit alone at 12 GHz, both states
-bits:
+bits: layout
 	$(SIGNOFF) sim signoff/nisku.toml bits --corner tt
 	$(SIGNOFF) sim signoff/nisku.toml bits --corner ss_hot
 
-bit90-corners:
+bit90-corners: layout
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(SIGNOFF) sim signoff/nisku.toml bit90 --samples 0 --corner $$corner || exit 1; \
 	done
@@ -68,7 +69,7 @@ layout-png: layout
 	done
 
 # delayed state of the 90 degree bit against its off resonator path
-bridge:
+bridge: layout
 	for corner in tt ff_cold; do \
 	    $(SIGNOFF) sim signoff/nisku.toml bridge --corner $$corner || exit 1; \
 	done

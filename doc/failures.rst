@@ -193,6 +193,9 @@ Model and sweeps
 Schematic model run without wire loads
    ``signoff sim signoff/nisku.toml model --schematic --at schematic_cores=1`` gave a 90 degree step of 92.48 degrees at tt and code 2 for the bit alone, against 89.91 degrees from the cores bench on the same schematic with its wire loads. signoff puts a parameter set with --at into $SIGNOFF_HEADER, and the command benches included the header before their own ``.param schematic_cores=0``, which won. The model and trim benches now include the header last in every deck. The schematic model run then gives 89.91 degrees, and the values of ``signoff run`` are unchanged, because no parameter is set there.
 
+``make sim`` in a new clone
+   The README's first command stopped at once in a clone where nothing had been built: "layout of bit22_core: there is no file build/gds/bit22_core.gds". Since every leaf of signoff/nisku.toml has a layout key, every transistor run of it extracts the GDS, but only ``make test`` and the targets run outside CI depended on ``make layout``; ``make sim`` had only been run after ``make test``. ``make sim``, ``make bits``, ``make bit90-corners`` and ``make bridge`` now depend on ``make layout``.
+
 Band redesign
 -------------
 
